@@ -1,0 +1,11 @@
+* elmtaper ac_high
+.param range_level={vdd}
+.include netlist/elmtaper.spice
+.include benches/fixture.inc
+vcc vcc 0 {vdd}
+
+vsourcep srcp vcc dc 0 ac 0.5
+vsourcen srcn vcc dc 0 ac -0.5
+
+.include benches/meas/ac.inc
+.end

@@ -1,0 +1,11 @@
+* elmtaper ac_low
+.param range_level=0
+.include netlist/elmtaper.spice
+.include benches/fixture.inc
+vcc vcc 0 {vdd}
+
+vsourcep srcp vcc dc 0 ac 0.5
+vsourcen srcn vcc dc 0 ac -0.5
+
+.include benches/meas/ac.inc
+.end

@@ -1,0 +1,7 @@
+* worst differential return loss to 8 GHz
+.control
+ac lin 800 10meg 8g
+let gamma = 2*(v(inp)-v(inn))/(v(srcp)-v(srcn)) - 1
+let loss = -db(gamma)
+meas ac return_loss_db min loss from=10meg to=8g
+.endc

@@ -1,0 +1,8 @@
+* step with one output missing
+* expect failure
+vinp inp 0 pwl(0 0 100p 0 115p 0.05)
+vinn inn 0 pwl(0 0 100p 0 115p -0.05)
+voutp outp 0 pwl(0 0 100p 0 150p 0.36 250p 0.3)
+.tran 1p 1n
+.include benches/meas/step.inc
+.end

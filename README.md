@@ -1,0 +1,97 @@
+# elmtaper
+
+elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2. It takes the DC-coupled output of a mixer whose loads sit at the supply, amplifies it by 16 dB (high range) or 8 dB (low range, selected by the `gain_high` pin), and drives the two samplers of a time-interleaved ADC at a common mode of 1.65 V. A tapered emitter-follower ladder (15 units, then 12 units a side, at equal current density) moves the signal down from the supply and drives a degenerated npn13G2 cascode. There are no damping resistors and no inductors. The design contains no logic, so the specification's logic bench, reset test, OpenROAD flow and logic fault do not apply.
+
+```
+ inp, inn (DC at vcc)
+    |
+ input_termination   50 ohm rppd from each input to vcc
+    |
+ core   EF1 pair (15 units) -> EF2 pair (12 units, collectors on rail)
+        -> CE pair (8 units, split npn sinks, Ra + Rb between the emitters,
+           sg13_hv switch across Rb on gain_high)
+        -> CB pair (6 units, bases on vcb) -> 150 ohm loads to vcc
+        bleed sinks at the CB emitters on cmfb_ctl
+    |  cp, cn
+ output_buffer   EF pair (6 units, collectors on rail)
+    |
+ outp, outn -> ADC samplers (100 fF cap_cmim, 500 ohm rsil to vcm)
+
+ cmfb        20 kohm sense resistors, NMOS pair against vcm, drives cmfb_ctl
+ bias        iref -> bias_f (follower and buffer sinks), Widlar PTAT -> bias_ce,
+             vcb = 0.75 vcc from a divider
+ diode_rail  12 diode-connected npn13G2 units from vcc to rail
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that `make test` makes) on the schematic netlists, with estimated wire loads and no extracted layout. The worst value over the five corners is given, except where a row names its corner.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| step gain, high range, typical (`function_typical`) | 14.5 to 17.5 dB | 15.89 dB | typical |
+| step gain, high range (`function_corners`) | 14.5 to 17.5 dB | 15.13 to 16.26 dB | all corners |
+| AC gain, high range (`gain_high`) | 14.5 to 17.5 dB | 15.31 to 16.70 dB | all corners |
+| bandwidth, high range (`bandwidth_high`) | at least 10 GHz | 20.2 GHz | slow_hot |
+| AC gain, low range (`gain_low`) | 6.5 to 9.5 dB | 8.02 to 8.08 dB | all corners |
+| bandwidth, low range (`bandwidth_low`) | at least 18 GHz | 30.5 GHz | slow_hot |
+| overshoot, high range (`overshoot_high`) | at most 10 % | 0.04 % | fast_cold |
+| overshoot, low range (`overshoot_low`) | at most 10 % | 1.5 % | fast_cold |
+| common-mode loop phase margin (`cmfb_phase_margin`) | at least 50 deg | 82 deg | fast_cold |
+| common mode after power-up (`startup`) | at most 60 mV | 6.2 mV | slow_hot |
+| largest npn13G2 VCE, step (`vce_max`) | at most 1.5 V | 1.40 V | fast_hot |
+| largest npn13G2 VCE, power-up (`vce_max_powerup`) | at most 1.5 V | 1.45 V | fast_cold |
+| offset yield, 40 seeds (`offset_yield`) | at least 0.95 | 0.875, unmet | slow_cold |
+| common-mode yield, 40 seeds (`cm_yield`) | at least 0.95 | 1.0 | slow_cold |
+| power (`power`) | at most 220 mW | 195.5 mW | typical |
+| model bandwidth error (`model_bandwidth`) | at most 10 % | not built | |
+| input return loss to 8 GHz (`input_return_loss`, stretch) | at least 10 dB | 21.8 dB | slow_hot |
+| noise figure at 5 GHz (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 9.5 dB | slow_hot |
+
+The specification asks for gain, bandwidth and return loss on the extracted core. The core is not drawn yet, so those figures are schematic figures and the layout stands open. The offset yield misses its limit and the model is not built. Every open item is listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the tools listed below on the machine. Two commands do the rest:
+
+```
+make        # netlist the schematics, run every bench at typical, print the results
+make test   # measurement tests, then signoff run on every configuration in signoff/
+```
+
+`make density` runs the one-unit density study (see `doc/notes/density.md`). It is not part of CI.
+
+## Pins
+
+| Pin | Use |
+|---|---|
+| vcc, gnd | supply, 3.3 to 3.6 V, 3.45 V nominal |
+| inp, inn | inputs, DC-coupled at vcc, 100 ohm differential termination |
+| outp, outn | outputs to the ADC samplers, common mode 1.65 V |
+| gain_high | range select at supply level: vcc gives 16 dB, gnd gives 8 dB |
+| vcm | the ADC's 1.65 V common-mode reference, a gate input |
+| iref | 100 uA reference current into the chip. It must be present before vcc rises, because every sink is biased from it, and the power-up bench holds the npn13G2 limit of 1.5 V with iref applied first |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list |
+| ngspice 45 | every bench, with one thread a run |
+| xschem 3.4.7 | netlists of the leaf schematics (`scripts/netlist.tcl`) |
+| tclsh 8.6, GNU make | scripts and targets |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models and symbols |
+
+`.ci/run` installs tcl, make and coreutils from Debian, and Debian's ngspice and xschem where the machine has none of its own. Debian serves ngspice 44.2 and xschem 3.4.4, the nearest versions to the ones above.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | the six leaf cells as xschem schematics and symbols |
+| `netlist/` | the hand-written top level `elmtaper` |
+| `benches/` | ngspice testbenches, their shared fixture and measurement includes |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `studies/density/` | the one-unit density study |
+| `tests/` | measurement tests and their cases |
+| `doc/` | the design review table and design notes |
