@@ -2,7 +2,7 @@
 
 CELLS := input_termination core output_buffer cmfb bias diode_rail
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist test unit-test signoff density clean
 
