@@ -37,6 +37,7 @@ xsamplen outn 0 cap_cmim w=8.13u l=8.13u m=1
 xloadn outn vcm 0 rsil w=1u l=71.5u m=1 b=0
 
 .control
+save v(ctl_amp) v(ctl_core)
 ac dec 20 1k 100g
 let loop = -v(ctl_amp)/v(ctl_core)
 let loop_db = db(loop)

@@ -8,6 +8,7 @@ vcc vcc 0 {vdd}
 vsourcep srcp vcc 0
 vsourcen srcn vcc 0
 
+.save i(vcc)
 .tran 1n 100n
 .meas tran supply_current avg i(vcc) from=50n to=100n
 .meas tran power_mw param='-1000*vdd*supply_current'

@@ -21,6 +21,7 @@ xloadp outp vcm 0 rsil w=1u l=71.5u m=1 b=0
 xsamplen outn 0 cap_cmim w=8.13u l=8.13u m=1
 xloadn outn vcm 0 rsil w=1u l=71.5u m=1 b=0
 
+.save v(outp) v(outn)
 .tran 1n 3u uic
 .meas tran common_mode avg par('(v(outp)+v(outn))/2') from=2.5u to=3u
 .meas tran cm_error_mv param='1000*abs(common_mode-vcm)'

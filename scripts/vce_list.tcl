@@ -25,10 +25,16 @@ lappend groups reference xdut.bias_ce xdut.xbias.nr
 set lines [list "* largest collector-emitter voltage of every npn13G2 group" \
     "* Written by scripts/vce_list.tcl; edit that script, not this file." ""]
 set names {}
+set saved {}
 foreach {name collector emitter} $groups {
     set low [expr {$emitter eq "0" ? "0" : "v($emitter)"}]
     lappend lines ".meas tran vce_$name max par('v($collector)-$low')"
     lappend names vce_$name
+    foreach node [list $collector $emitter] {
+        if {$node ne "0" && $node ni $saved} {
+            lappend saved $node
+        }
+    }
 }
 lappend lines "" "* Fold the groups pairwise with max(a, b) = (a + b + |a - b|)/2."
 set folded [lindex $names 0]
@@ -39,6 +45,17 @@ for {set index 1} {$index < $count} {incr index} {
     lappend lines ".meas tran $result param='($folded+$next+abs($folded-$next))/2'"
     set folded $result
 }
+
+# Report the least headroom of the cascode pair
+lappend lines "" "* smallest collector-emitter voltage of the CE and CB pairs"
+foreach {name collector emitter} $groups {
+    if {[regexp {^c[eb][pn]$} $name]} {
+        lappend lines ".meas tran vce_least_$name min par('v($collector)-v($emitter)')"
+    }
+}
+
+# Keep only the nodes the measurements read
+lappend lines "" ".save [join [lmap node $saved {string cat v( $node )}]]"
 
 set handle [open $target w]
 puts $handle [join $lines \n]

@@ -1,5 +1,6 @@
 * gain, bandwidth and peaking
 .control
+save v(inp) v(inn) v(outp) v(outn)
 ac dec 40 10meg 100g
 let gain = db(v(outp)-v(outn)) - db(v(inp)-v(inn))
 meas ac gain_db find gain at=100meg

@@ -1,5 +1,6 @@
 * idle offset and common mode in both ranges
 .control
+save v(outp) v(outn) v(vcm)
 tran 2n 2u uic
 meas tran high_p avg v(outp) from=1.8u to=2u
 meas tran high_n avg v(outn) from=1.8u to=2u

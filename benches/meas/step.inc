@@ -1,5 +1,7 @@
 * settled step gain and overshoot
 
+.save v(inp) v(inn) v(outp) v(outn)
+
 * Take levels before the edge at 100 ps and after 700 ps, when the step has settled.
 .meas tran out_before avg par('v(outp)-v(outn)') from=20p to=90p
 .meas tran out_after avg par('v(outp)-v(outn)') from=700p to=1000p

@@ -62,3 +62,11 @@
 .meas tran vce_upto27 param='(vce_upto26+vce_widlar_a+abs(vce_upto26-vce_widlar_a))/2'
 .meas tran vce_upto28 param='(vce_upto27+vce_widlar_b+abs(vce_upto27-vce_widlar_b))/2'
 .meas tran vce_max_v param='(vce_upto28+vce_reference+abs(vce_upto28-vce_reference))/2'
+
+* smallest collector-emitter voltage of the CE and CB pairs
+.meas tran vce_least_cep min par('v(xdut.xcore.xp)-v(xdut.xcore.sp)')
+.meas tran vce_least_cbp min par('v(xdut.cn)-v(xdut.xcore.xp)')
+.meas tran vce_least_cen min par('v(xdut.xcore.xn)-v(xdut.xcore.sn)')
+.meas tran vce_least_cbn min par('v(xdut.cp)-v(xdut.xcore.xn)')
+
+.save v(vcc) v(xdut.xcore.e1p) v(xdut.rail) v(xdut.xcore.e2p) v(xdut.xcore.xp) v(xdut.xcore.sp) v(xdut.cn) v(xdut.xcore.tp[0]) v(xdut.xcore.tp[1]) v(xdut.xcore.tp[2]) v(xdut.xcore.tp[3]) v(xdut.xcore.tp[4]) v(xdut.xcore.tp[5]) v(xdut.xcore.tp[6]) v(xdut.xcore.tp[7]) v(outp) v(xdut.xcore.e1n) v(xdut.xcore.e2n) v(xdut.xcore.xn) v(xdut.xcore.sn) v(xdut.cp) v(xdut.xcore.tn[0]) v(xdut.xcore.tn[1]) v(xdut.xcore.tn[2]) v(xdut.xcore.tn[3]) v(xdut.xcore.tn[4]) v(xdut.xcore.tn[5]) v(xdut.xcore.tn[6]) v(xdut.xcore.tn[7]) v(outn) v(xdut.xbias.na) v(xdut.xbias.nc) v(xdut.xbias.nw) v(xdut.bias_ce) v(xdut.xbias.nr)
