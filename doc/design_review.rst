@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan. The table keeps each fault they could show, with the row or run that now covers it. Figures are from the schematic runs of ``signoff run signoff/elmtaper.toml``.
+The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. Figures are from the schematic runs of ``signoff run signoff/elmtaper.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R1
      - Mismatch at slow_cold, high range, with 8, 6 and 8 units at 1 mA a unit: far more than 2 of 40 runs miss 30 mV of offset.
      - Serious
-     - More units at lower density. The one-unit study found the Vbe error of a unit to be about a tenth of the plan's figure (3.1 mV at 0.3 mA, slow_cold), and the density was set at 0.6 mA by headroom with 15, 12 and 8 units. The row still misses (35 of 40) and is open.
+     - More units at lower density. The one-unit study found the Vbe error of a unit to be about a tenth of the review's estimate (3.1 mV at 0.3 mA, slow_cold), and the density was set at 0.6 mA by headroom with 15, 12 and 8 units. The row still misses (35 of 40) and is open.
      - ``offset_yield``, ``make density``
    * - R2
      - Typical, high range: the gain equation without the emitter resistance and high injection puts the step gain under 14.5 dB.
