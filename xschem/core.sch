@@ -409,3 +409,11 @@ C {lab_pin.sym} 200 630 0 1 {name=l122 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CW_vcc model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=l123 lab=vcc}
 C {lab_pin.sym} 300 630 0 1 {name=l124 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} -800 400 0 0 {name=CW_tp[7:0] model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} -800 370 0 1 {name=l125 lab=tp[7:0]}
+C {lab_pin.sym} -800 430 0 1 {name=l126 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 800 400 0 1 {name=CW_tn[7:0] model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 370 0 1 {name=l127 lab=tn[7:0]}
+C {lab_pin.sym} 800 430 0 1 {name=l128 lab=gnd}
+T {Sink emitter
+straps, 1 fF each} -840 460 0 0 0.2 0.2 {}

@@ -10,4 +10,4 @@ The circuit itself is sound for that draw. The DC solver does not converge from 
 
 ## Fix
 
-The mismatch bench no longer needs an operating point. It ramps vcc from zero in 1 us with `uic` and takes the idle outputs between 1.8 and 2 us, in each range. Seed 33 then gives 36.3 mV of offset and 7.5 mV of common-mode error.
+The mismatch bench no longer needs an operating point. It ramps vcc from zero in 1 us with `uic` and takes the idle outputs between 1.8 and 2 us, in each range. In `signoff run signoff/elmtaper.toml` (schematic), seed 33 at slow_cold now gives 38.1 mV of offset (the worse range) and 7.4 mV of common-mode error.

@@ -6,6 +6,6 @@ With the vcb divider at 0.73 vcc, the CB of one side reached 1.501 V at slow_col
 
 ## Fix
 
-The divider is now 0.75 vcc. The power-up peak at slow_cold falls to 1.45 V, and the largest value over the five corners is 1.45 V at fast_cold. The price is paid at fast_hot, where the CB keeps 0.29 V at the negative peak of the 100 mV step, against 0.33 V before (see the note on fast_hot headroom).
+The divider is now 0.75 vcc. The power-up peak at slow_cold falls to 1.45 V (`signoff run signoff/elmtaper.toml`, schematic), and the largest value over the five corners is 1.45 V at fast_cold. The price is paid at fast_hot, where the CB keeps only 0.29 V at the negative peak of the 100 mV step (see the note on fast_hot headroom).
 
 The CE sinks, which a second review expected to exceed 1.5 V during power-up, stay at or below their idle value of 1.21 V at fast_hot. The bench ramps vcc from zero in 1 us with iref already flowing, as the pin table requires, and the row `vce_max_powerup` in `signoff/elmtaper.toml` holds every npn13G2 to 1.5 V through the whole ramp.

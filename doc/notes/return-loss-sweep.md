@@ -2,7 +2,7 @@
 
 ## Failure
 
-The return-loss measurement first swept `ac dec 40 10meg 8g`. Its test case of 100 ohm with 100 fF across the input, whose worst point is 8 GHz (12.26 dB), read 12.73 dB.
+The return-loss measurement first swept `ac dec 40 10meg 8g`. Its test case of 100 ohm with 100 fF across the input, whose worst point is 8 GHz (12.26 dB), read 12.73 dB in `tclsh tests/run_meas.tcl`.
 
 ## Cause
 
