@@ -1,0 +1,7 @@
+* step whose run ends before 20 ns
+* expect failure
+voutp outp 0 pwl(0 0 100p 0 150p 0.3 1n 0.3 20n 0.306)
+voutn outn 0 pwl(0 0 100p 0 150p -0.3 1n -0.3 20n -0.306)
+.tran 10p 10n
+.include benches/meas/tail.inc
+.end
