@@ -36,7 +36,7 @@ T {4.8 x,
 T {bias_ce reference
 at the CE sink
 density} 1330 175 0 0 0.2 0.2 {}
-T {180 ohm, equal
+T {270 ohm, equal
 to a CE sink
 resistor} 1330 415 0 0 0.2 0.2 {}
 T {0.6 pF} 1570 175 0 0 0.2 0.2 {}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1380 150 0 1 {name=l51 lab=nr}
 C {lab_pin.sym} 1380 120 0 1 {name=l52 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1360 360 0 0 {name=RR
 w=4u
-l=2.5u
+l=3.9u
 model=rppd
 body=gnd
 spiceprefix=X

@@ -16,23 +16,26 @@ T {7.2 mA sink,
 72 x bias_f reference} -420 -570 0 0 0.2 0.2 {}
 T {8 units, 0.5 mA
 each at 27 C} -620 -410 0 0 0.2 0.2 {}
-T {Half of Ra,
-about 8.3 ohm} -420 -380 0 0 0.2 0.2 {}
+T {Half of Ra, 9 ohm,
+four stripes of l = 2 um
+like Rb, so that the
+heads track} -420 -380 0 0 0.2 0.2 {}
 T {One sink per CE unit,
 each with its own
 emitter resistor} -620 -210 0 0 0.2 0.2 {}
-T {180 ohm, 90 mV at 0.5 mA,
-same density as the
-bias_ce reference} -420 -180 0 0 0.2 0.2 {}
-T {6 units keep the fast_hot
-step out of saturation.
+T {270 ohm, 135 mV at 0.5 mA,
+equal to the bias_ce
+reference resistor} -420 -180 0 0 0.2 0.2 {}
+T {6 units. At the fast_hot
+step peak they keep 0.29 V,
+in soft saturation.
 The collector goes to cn
 on purpose.} -620 10 0 0 0.2 0.2 {}
 T {Bleed, 1 to 3 mA,
-cmfb_ctl stays
-above vcm - Vth} -420 70 0 0 0.2 0.2 {}
-T {150 ohm load, Ic RL
-under 0.7 V at slow_hot} -620 250 0 0 0.2 0.2 {}
+28 um2 against
+Vth mismatch} -420 70 0 0 0.2 0.2 {}
+T {150 ohm load, 35 um2
+for 0.3 % matching} -620 250 0 0 0.2 0.2 {}
 T {Wire loads} -720 450 0 0 0.2 0.2 {}
 T {Side n} 700 -1010 0 1 0.2 0.2 {}
 T {15 units at 0.6 mA,
@@ -45,29 +48,32 @@ T {7.2 mA sink,
 72 x bias_f reference} 420 -570 0 1 0.2 0.2 {}
 T {8 units, 0.5 mA
 each at 27 C} 620 -410 0 1 0.2 0.2 {}
-T {Half of Ra,
-about 8.3 ohm} 420 -380 0 1 0.2 0.2 {}
+T {Half of Ra, 9 ohm,
+four stripes of l = 2 um
+like Rb, so that the
+heads track} 420 -380 0 1 0.2 0.2 {}
 T {One sink per CE unit,
 each with its own
 emitter resistor} 620 -210 0 1 0.2 0.2 {}
-T {180 ohm, 90 mV at 0.5 mA,
-same density as the
-bias_ce reference} 420 -180 0 1 0.2 0.2 {}
-T {6 units keep the fast_hot
-step out of saturation.
+T {270 ohm, 135 mV at 0.5 mA,
+equal to the bias_ce
+reference resistor} 420 -180 0 1 0.2 0.2 {}
+T {6 units. At the fast_hot
+step peak they keep 0.29 V,
+in soft saturation.
 The collector goes to cp
 on purpose.} 620 10 0 1 0.2 0.2 {}
 T {Bleed, 1 to 3 mA,
-cmfb_ctl stays
-above vcm - Vth} 420 70 0 1 0.2 0.2 {}
-T {150 ohm load, Ic RL
-under 0.7 V at slow_hot} 620 250 0 1 0.2 0.2 {}
+28 um2 against
+Vth mismatch} 420 70 0 1 0.2 0.2 {}
+T {150 ohm load, 35 um2
+for 0.3 % matching} 620 250 0 1 0.2 0.2 {}
 T {Wire loads} 720 450 0 1 0.2 0.2 {}
-T {Rb, about 75 ohm,
+T {Rb, about 71 ohm,
 sets the low range} -140 -290 0 0 0.2 0.2 {}
-T {Range switch,
-Ron about 8 ohm
-at fast_hot} 40 -290 0 0 0.2 0.2 {}
+T {Range switch, 400 um,
+Ron a tenth of the
+high-range degeneration} 40 -290 0 0 0.2 0.2 {}
 T {Wire loads on the shared lines} -320 650 0 0 0.2 0.2 {}
 C {iopin.sym} -1000 -1100 0 1 {name=p1 lab=inp}
 C {iopin.sym} -1000 -1070 0 1 {name=p2 lab=inn}
@@ -136,9 +142,9 @@ C {lab_pin.sym} -580 -490 0 1 {name=l17 lab=xp}
 C {lab_pin.sym} -620 -460 0 0 {name=l18 lab=e2p}
 C {lab_pin.sym} -580 -430 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -580 -460 0 1 {name=l20 lab=gnd}
-C {sg13g2_pr/rppd.sym} -400 -430 0 0 {name=RAp
-w=24u
-l=0.5u
+C {sg13g2_pr/rppd.sym} -400 -430 0 0 {name=RAp[3:0]
+w=16.475u
+l=2u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -158,7 +164,7 @@ C {lab_pin.sym} -580 -230 0 1 {name=l25 lab=tp[7:0]}
 C {lab_pin.sym} -580 -260 0 1 {name=l26 lab=gnd}
 C {sg13g2_pr/rppd.sym} -400 -230 0 0 {name=RSKp[7:0]
 w=4u
-l=2.5u
+l=3.9u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -177,13 +183,13 @@ C {lab_pin.sym} -620 -40 0 0 {name=l30 lab=vcb}
 C {lab_pin.sym} -580 -10 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} -580 -40 0 1 {name=l32 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 20 0 0 {name=MBLp
-l=0.5u
-w=14u
-ng=4
+l=1u
+w=28u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=3.71p ad=2.66p ps=23.12u pd=15.52u
+as=6.37p ad=5.32p ps=38.64u pd=31.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} -380 -10 0 1 {name=l33 lab=xp}
@@ -191,8 +197,8 @@ C {lab_pin.sym} -420 20 0 0 {name=l34 lab=cmfb_ctl}
 C {lab_pin.sym} -380 50 0 1 {name=l35 lab=gnd}
 C {lab_pin.sym} -380 20 0 1 {name=l36 lab=gnd}
 C {sg13g2_pr/rppd.sym} -600 200 0 0 {name=RLp
-w=4u
-l=2.04u
+w=8u
+l=4.36u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -277,9 +283,9 @@ C {lab_pin.sym} 580 -490 0 0 {name=l69 lab=xn}
 C {lab_pin.sym} 620 -460 0 1 {name=l70 lab=e2n}
 C {lab_pin.sym} 580 -430 0 0 {name=l71 lab=sn}
 C {lab_pin.sym} 580 -460 0 0 {name=l72 lab=gnd}
-C {sg13g2_pr/rppd.sym} 400 -430 0 1 {name=RAn
-w=24u
-l=0.5u
+C {sg13g2_pr/rppd.sym} 400 -430 0 1 {name=RAn[3:0]
+w=16.475u
+l=2u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -299,7 +305,7 @@ C {lab_pin.sym} 580 -230 0 0 {name=l77 lab=tn[7:0]}
 C {lab_pin.sym} 580 -260 0 0 {name=l78 lab=gnd}
 C {sg13g2_pr/rppd.sym} 400 -230 0 1 {name=RSKn[7:0]
 w=4u
-l=2.5u
+l=3.9u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -318,13 +324,13 @@ C {lab_pin.sym} 620 -40 0 1 {name=l82 lab=vcb}
 C {lab_pin.sym} 580 -10 0 0 {name=l83 lab=xn}
 C {lab_pin.sym} 580 -40 0 0 {name=l84 lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 20 0 1 {name=MBLn
-l=0.5u
-w=14u
-ng=4
+l=1u
+w=28u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=3.71p ad=2.66p ps=23.12u pd=15.52u
+as=6.37p ad=5.32p ps=38.64u pd=31.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 380 -10 0 0 {name=l85 lab=xn}
@@ -332,8 +338,8 @@ C {lab_pin.sym} 420 20 0 1 {name=l86 lab=cmfb_ctl}
 C {lab_pin.sym} 380 50 0 0 {name=l87 lab=gnd}
 C {lab_pin.sym} 380 20 0 0 {name=l88 lab=gnd}
 C {sg13g2_pr/rppd.sym} 600 200 0 1 {name=RLn
-w=4u
-l=2.04u
+w=8u
+l=4.36u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -364,8 +370,8 @@ C {sg13g2_pr/cap_cpara.sym} 100 400 0 1 {name=CW_cp model=cparasitic C=10f spice
 C {lab_pin.sym} 100 370 0 1 {name=l103 lab=cp}
 C {lab_pin.sym} 100 430 0 1 {name=l104 lab=gnd}
 C {sg13g2_pr/rppd.sym} -80 -340 0 0 {name=RB
-w=4u
-l=0.88u
+w=8.19u
+l=2u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -376,12 +382,12 @@ C {lab_pin.sym} -80 -370 0 1 {name=l105 lab=mp}
 C {lab_pin.sym} -80 -310 0 1 {name=l106 lab=mn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 -340 0 0 {name=MSW
 l=0.45u
-w=300u
-ng=60
+w=400u
+ng=80
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=58.5p ad=57p ps=333.4u pd=322.8u
+as=77.5p ad=76p ps=441u pd=430.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 80 -370 0 1 {name=l107 lab=mp}
