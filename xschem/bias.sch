@@ -11,7 +11,7 @@ T {10 kohm, with CF
 filters bias_f} 170 -65 0 0 0.2 0.2 {}
 T {0.6 pF} 330 -65 0 0 0.2 0.2 {}
 T {vcb divider,
-0.75 vcc} -30 235 0 0 0.2 0.2 {}
+0.757 vcc} -30 235 0 0 0.2 0.2 {}
 T {vcb divider,
 0.7 mA} -30 475 0 0 0.2 0.2 {}
 T {1.35 pF
@@ -82,7 +82,7 @@ C {lab_pin.sym} 360 -150 0 1 {name=l7 lab=bias_f}
 C {lab_pin.sym} 360 -90 0 1 {name=l8 lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RV1
 w=1u
-l=4.566u
+l=4.36u
 model=rppd
 body=gnd
 spiceprefix=X

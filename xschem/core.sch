@@ -14,9 +14,10 @@ T {12 units, fewer than the
 first follower, same density} -620 -630 0 0 0.2 0.2 {}
 T {7.2 mA sink,
 72 x bias_f reference} -420 -570 0 0 0.2 0.2 {}
-T {8 units, 0.5 mA
-each at 27 C} -620 -410 0 0 0.2 0.2 {}
-T {Half of Ra, 9 ohm,
+T {16 units, 0.25 mA each
+at 27 C, to spread
+their heat} -620 -410 0 0 0.2 0.2 {}
+T {Half of Ra, 11 ohm,
 four stripes of l = 2 um
 like Rb, so that the
 heads track} -420 -380 0 0 0.2 0.2 {}
@@ -46,9 +47,10 @@ T {12 units, fewer than the
 first follower, same density} 620 -630 0 1 0.2 0.2 {}
 T {7.2 mA sink,
 72 x bias_f reference} 420 -570 0 1 0.2 0.2 {}
-T {8 units, 0.5 mA
-each at 27 C} 620 -410 0 1 0.2 0.2 {}
-T {Half of Ra, 9 ohm,
+T {16 units, 0.25 mA each
+at 27 C, to spread
+their heat} 620 -410 0 1 0.2 0.2 {}
+T {Half of Ra, 11 ohm,
 four stripes of l = 2 um
 like Rb, so that the
 heads track} 420 -380 0 1 0.2 0.2 {}
@@ -133,7 +135,7 @@ C {lab_pin.sym} -380 -650 0 1 {name=l13 lab=e2p}
 C {lab_pin.sym} -420 -620 0 0 {name=l14 lab=bias_f}
 C {lab_pin.sym} -380 -590 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} -380 -620 0 1 {name=l16 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -600 -460 0 0 {name=QCEp[7:0]
+C {sg13g2_pr/npn13G2.sym} -600 -460 0 0 {name=QCEp[15:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -143,7 +145,7 @@ C {lab_pin.sym} -620 -460 0 0 {name=l18 lab=e2p}
 C {lab_pin.sym} -580 -430 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -580 -460 0 1 {name=l20 lab=gnd}
 C {sg13g2_pr/rppd.sym} -400 -430 0 0 {name=RAp[3:0]
-w=16.475u
+w=13.72u
 l=2u
 model=rppd
 body=gnd
@@ -274,7 +276,7 @@ C {lab_pin.sym} 380 -650 0 0 {name=l65 lab=e2n}
 C {lab_pin.sym} 420 -620 0 1 {name=l66 lab=bias_f}
 C {lab_pin.sym} 380 -590 0 0 {name=l67 lab=gnd}
 C {lab_pin.sym} 380 -620 0 0 {name=l68 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 600 -460 0 1 {name=QCEn[7:0]
+C {sg13g2_pr/npn13G2.sym} 600 -460 0 1 {name=QCEn[15:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -284,7 +286,7 @@ C {lab_pin.sym} 620 -460 0 1 {name=l70 lab=e2n}
 C {lab_pin.sym} 580 -430 0 0 {name=l71 lab=sn}
 C {lab_pin.sym} 580 -460 0 0 {name=l72 lab=gnd}
 C {sg13g2_pr/rppd.sym} 400 -430 0 1 {name=RAn[3:0]
-w=16.475u
+w=13.72u
 l=2u
 model=rppd
 body=gnd

@@ -1,0 +1,36 @@
+# Kit PCells of the core
+import os
+import sys
+
+root = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [root, root + "/pycell4klayout-api/source/python"]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401
+
+# Each variant gets a name of its own, because the kit's GDS already holds cells called nmosHV and rppd.
+devices = {
+    "core_ef1_sink": ("nmosHV", {"w": "90u", "l": "0.5u", "ng": 20}),
+    "core_ef2_sink": ("nmosHV", {"w": "72u", "l": "0.5u", "ng": 16}),
+    "core_bleed": ("nmosHV", {"w": "28u", "l": "1u", "ng": 8}),
+    "core_switch": ("nmosHV", {"w": "400u", "l": "0.45u", "ng": 80}),
+    "core_ra": ("rppd", {"w": "13.72u", "l": "2u", "b": 0}),
+    "core_rb": ("rppd", {"w": "8.19u", "l": "2u", "b": 0}),
+    "core_sink_r": ("rppd", {"w": "4u", "l": "3.9u", "b": 0}),
+    "core_load": ("rppd", {"w": "8u", "l": "4.36u", "b": 0}),
+}
+folder = sys.argv[-1] if len(sys.argv) > 1 and not sys.argv[-1].endswith(".py") else os.environ.get("OUT", "build/layout/pcells")
+os.makedirs(folder, exist_ok=True)
+
+for name, (pcell, params) in devices.items():
+    # Flatten the variant into a plain cell
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    variant = layout.create_cell(pcell, "SG13_dev", params)
+    top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+    top.flatten(True)
+
+    path = os.path.join(folder, name + ".gds")
+    layout.write(path)
+    print(f"pcells: wrote {path}: {pcell} {params}, extent {top.dbbox()}")
