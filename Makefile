@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/elmtaper.toml)
 
-.PHONY: all netlist test unit-test signoff density crossings noise-contributions tail-study clean
+.PHONY: all netlist test unit-test signoff density crossings noise-contributions tail-study offset-contributions clean
 
 all: netlist
 	@test -n "$(BENCHES)" || { echo "no benches in signoff/elmtaper.toml"; exit 1; }
@@ -44,6 +44,9 @@ noise-contributions: netlist
 
 tail-study: netlist
 	tclsh studies/tail/study.tcl build/tail
+
+offset-contributions: netlist
+	tclsh studies/offset/contributions.tcl build/offset
 
 clean:
 	rm -rf build

@@ -57,3 +57,33 @@ The architecture was reviewed before any circuit existed, against the specificat
      - Serious
      - The pin table requires iref before vcc. With that order the sinks stay at their idle 1.21 V through a 1 us ramp. The CB reached 1.50 V at slow_cold during the ramp, so the vcb divider moved from 0.73 to 0.75 vcc, and every npn13G2 stays at or under 1.45 V.
      - ``vce_max_powerup`` (project row)
+   * - R9
+     - slow_cold, 40 seeds: 35 of 40 runs within 30 mV of offset, with an output sigma of 19.8 mV in the high range and 11.6 mV in the low range.
+     - Serious
+     - A contribution table by device group (``make offset-contributions``) showed the ladder and CE pairs far ahead, and the loads, CE sinks and bleed sinks leading what arises after the gain. The loads and bleed sinks got four times the area, the CE sinks 135 mV of degeneration, and the CE pair 16 units a side. The row is still missed after three recorded attempts. Halving the density of the whole ladder meets it but takes about 120 mV from the CE at fast_hot, which R10 forbids. The row stays open with its best figure.
+     - ``offset_yield``, ``make offset-contributions``
+   * - R10
+     - fast_hot, negative peak of the high-range step: the CB keeps 0.29 V and the CE 0.49 V, while a schematic comment claimed the CB stays out of saturation.
+     - Serious
+     - The comment is corrected. The CE change of R9 and R11 took about 30 mV from the CE. Three buffer units at 5 mA a side and a vcb divider at 0.757 vcc give it back, so the CB keeps 0.292 V and the CE 0.488 V.
+     - ``vce_least_*`` of ``step_high`` at fast_hot, the note on fast_hot headroom
+   * - R11
+     - typical, high-range step: +1.6 % from 1 to 20 ns, still rising, and gone with self-heating off.
+     - Serious
+     - The CE pair's own heating made the tail. Sixteen CE units a side halve each unit's power step, and the tail is now 0.10 % at typical and at most 0.77 % over the corners.
+     - ``step_tail`` (stretch), ``make tail-study``
+   * - R12
+     - Crossings of passives against transistors: the high-range gain spans 14.39 to 17.50 dB and misses at both ends.
+     - Serious
+     - A 400 um switch, Ra and Rb as rppd stripes of the same 2 um length so that their contact heads share the loads' fraction, and the CE change of R11. The gain spans 14.82 to 17.33 dB and every crossing meets every row.
+     - ``make crossings`` (outside CI)
+   * - R13
+     - Every corner: the noise bench took the source noise at the corner's temperature.
+     - Minor
+     - The source resistors are held at 290 K. A contribution list shows that the rppd resistors and the gain switch make noise and that no source is negative.
+     - ``noise_figure`` (stretch), ``make noise-contributions``
+   * - R14
+     - CI: a script read the verdict back out of signoff's report.
+     - Minor
+     - ``make test`` runs ``signoff run`` on each configuration and fails on its exit status.
+     - CI

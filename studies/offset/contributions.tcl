@@ -7,7 +7,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set folder [file normalize [lindex [concat $argv build/offset] 0]]
 set seeds 40
-set jobs 6
+set jobs 4
 
 proc fail {message} {
     puts stderr "contributions: FAIL $message"

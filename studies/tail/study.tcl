@@ -187,24 +187,6 @@ foreach group $names {
         [tail "$group only" $others $faint]]
 }
 
-# Try 16 CE units a side on the same sinks, in a copy of the core
-set core {}
-foreach line [split [dict get $netlists core] \n] {
-    lappend core $line
-    if {[regexp {^XQCE[pn]\[0\]\s} $line]} {
-        for {set unit 8} {$unit < 16} {incr unit} {
-            lappend core [regsub {\[0\]} $line "\[$unit\]"]
-        }
-    }
-}
-if {[llength $core] != [llength [split [dict get $netlists core] \n]] + 16} {
-    fail "no XQCEp\[0\] and XQCEn\[0\] to copy in the core netlist"
-}
-set wide [dict replace $netlists core [join $core \n]]
-set wide_tail [tail "16 CE units" {} 1 $wide]
-set wide_pct $last_pct
-set wide_step $last_step
-
 # Run the step to 100 ns with self-heating on and off
 set readings ".save v(outp) v(outn)\n"
 foreach time $times {
@@ -238,8 +220,6 @@ lappend lines [format "%-12s %14s %14s %10.1f %14s %10.1f" sum "" "" \
 lappend lines ""
 lappend lines [format "tail %.3f mV (%.3f %% of the step) with self-heating, %.3f mV with selft=0 everywhere" \
     $reference $reference_pct $cold]
-lappend lines [format "16 CE units a side: tail %.3f mV (%.3f %%), step %.4f V against %.4f V" \
-    $wide_tail $wide_pct $wide_step $reference_step]
 lappend lines ""
 lappend lines [format "%-8s %14s %14s" "time ns" "heating V" "selft=0 V"]
 foreach time $times {

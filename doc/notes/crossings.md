@@ -44,13 +44,43 @@ make crossings
 
 The target netlists the schematics and then runs `studies/crossings/run.tcl`. The script calls `signoff sim studies/crossings/crossings.toml BENCH --corner CORNER` for each of the 60 pairs, two at a time. Each pair gets its own output folder under `build/crossings/runs/BENCH/CORNER`, because `signoff sim` empties and locks the folder it writes to. You can pass a job count from 1 to 4 (`tclsh studies/crossings/run.tcl 4`) when the machine is otherwise idle.
 
-The script prints one table of corner by row, marks every figure whose row `signoff sim` reports as missed with `MISS`, and lists each miss with its margin. The table is also written to `build/crossings/table.md`. The script exits with 1 when a run fails, when signoff exits with any code other than 0 or 1, or when a row is left unmeasured. A failed figure shows as `failed` in the table. A missed limit is a finding and does not change the exit code. The whole `make crossings` took 98 s with the netlists already built.
+The script prints one table of corner by row, marks every figure whose row `signoff sim` reports as missed with `MISS`, and lists each miss with its margin. The table is also written to `build/crossings/table.md`. The script exits with 1 when a run fails, when signoff exits with any code other than 0 or 1, or when a row is left unmeasured. A failed figure shows as `failed` in the table. A missed limit is a finding and does not change the exit code. The whole `make crossings` took 98 s with two jobs and 55 s with four, with the netlists already built.
 
 Note that the study lives outside `signoff/`, so `make test` never runs it.
 
-## Results
 
-The table below was printed by `make crossings` on the schematic netlists, with estimated wire loads and no extracted layout.
+## Mending the high-range gain
+
+Three changes of the circuit followed from the first run. Each was checked with `make crossings`, and the last table below is the present circuit.
+
+- The switch was widened from 300 to 400 um. A 600 um switch halved the temperature drift but put about 150 fF more on the CE emitters in the low range, whose overshoot then reached 12 % at rwcs_tfast_cold_low, so 400 um was kept.
+- The rppd contact resistance (35 ohm um at each end) does not follow the rppd corner, while the sheet does. The loads (8 x 4.36 um) had 6 % of their resistance in the heads, Ra (24 x 0.5 um) 29 % and Rb (4 x 0.88 um) 25 %, so the loads moved with the corner more than the degeneration did. Ra and Rb are now stripes of the same 2 um length (12 % in the heads), Ra as four parallel stripes a side.
+- The CE pair was spread over 16 units a side at half the density, for the thermal tail of the step, and Ra was trimmed back to the same gain at typical. The span of the high-range gain over the crossings fell from 2.88 dB (after the first two changes) to 2.51 dB.
+
+With one kind of device moved at a time at -40 C and 3.3 V, from the typical process (`signoff sim studies/crossings/decomposition.toml ac_high --corner NAME`, and the same for ac_low, on the circuit before the CE change), the high-range gain moved by +0.36 dB for rppd wcs, +0.05 dB for MOS ff and +0.47 dB for npn13G2 bcs. The switch no longer matters much. What remains is the npn13G2 corner, whose emitter resistance and high-injection knee no resistor in the circuit tracks.
+
+## Present circuit
+
+The table below was printed by `make crossings` on the schematic netlists of the present circuit, with estimated wire loads and no extracted layout.
+
+| corner               | gain_high (dB) | bandwidth_high (GHz) | gain_low (dB) | bandwidth_low (GHz) | function_corners (dB) | overshoot_high (%) | vce_max (V) | overshoot_low (%) | vce_max_low (V) | cmfb_phase_margin (deg) | startup (mV) | vce_max_powerup (V) |
+| -------------------- | -------------- | -------------------- | ------------- | ------------------- | --------------------- | ------------------ | ----------- | ----------------- | --------------- | ----------------------- | ------------ | ------------------- |
+| slow_cold_low        | 16.64475       | 21.384               | 8.190596      | 40.63672            | 16.0894               | 0.0643117          | 1.36968     | 3.65828           | 1.18767         | 84.48641                | 6.41139      | 1.40438             |
+| fast_hot_low         | 15.63768       | 29.43829             | 8.132621      | 52.54626            | 15.4579               | 0.042763           | 1.11089     | 4.35132           | 0.953619        | 88.4817                 | 8.97435      | 1.12584             |
+| rwcs_tfast_cold_low  | 17.29154       | 25.82509             | 8.493059      | 54.74024            | 16.6904               | 0.058833           | 1.32448     | 5.55373           | 1.12628         | 82.40846                | 8.81019      | 1.41422             |
+| rwcs_tfast_cold_high | 17.32539       | 25.87838             | 8.505179      | 54.1081             | 16.7534               | 0.0502879          | 1.36947     | 4.62938           | 1.15423         | 77.9837                 | 6.60219      | 1.41464             |
+| rwcs_tfast_hot_low   | 16.28824       | 23.80049             | 8.417122      | 42.98026            | 16.0752               | 0.0604264          | 1.16584     | 4.31236           | 0.975603        | 93.95839                | 14.8377      | 1.11265             |
+| rwcs_tfast_hot_high  | 16.31044       | 22.98911             | 8.434453      | 40.70742            | 16.0273               | 0.025452           | 1.44964     | 2.84986           | 1.26326         | 84.2836                 | 5.45305      | 1.17872             |
+| rbcs_tslow_cold_low  | 15.95117       | 26.1663              | 7.824948      | 49.66165            | 15.5248               | 0.0142231          | 1.3425      | 3.65583           | 1.18859         | 83.82551                | 4.63675      | 1.41735             |
+| rbcs_tslow_cold_high | 15.9743        | 26.34701             | 7.834212      | 49.35179            | 15.5789               | 0.00662188         | 1.24931     | 2.92105           | 1.08221         | 80.75118                | 1.99421      | 1.41756             |
+| rbcs_tslow_hot_low   | 14.82426       | 24.22363             | 7.750698      | 39.74676            | 14.6497               | 0.0444931          | 1.10345     | 3.15701           | 0.976689        | 88.92253                | 5.53529      | 1.14251             |
+| rbcs_tslow_hot_high  | 14.82633       | 23.92827             | 7.757441      | 38.62588            | 14.6576               | 0.0481555          | 1.32753     | 2.05968           | 1.18727         | 85.80611                | 1.28939      | 1.14271             |
+
+Every figure meets its limit. The high-range gain spans 14.82 to 17.33 dB and the settled step gain 14.65 to 16.75 dB, so the closest margin is 0.15 dB at rbcs_tslow_hot. The largest overshoot is 5.6 % (low range, rwcs_tfast_cold_low), the least phase margin 78 deg, and the largest npn13G2 VCE 1.45 V (rwcs_tfast_hot_high, step).
+
+## First run
+
+The first run was made on the circuit of commit dc48d08 (a 300 um switch, Ra of 24 x 0.5 um and Rb of 4 x 0.88 um rppd), on the schematic netlists with estimated wire loads. The table is as `make crossings` printed it.
 
 | corner               | gain_high (dB) | bandwidth_high (GHz) | gain_low (dB) | bandwidth_low (GHz) | function_corners (dB) | overshoot_high (%) | vce_max (V) | overshoot_low (%) | vce_max_low (V) | cmfb_phase_margin (deg) | startup (mV) | vce_max_powerup (V) |
 | -------------------- | -------------- | -------------------- | ------------- | ------------------- | --------------------- | ------------------ | ----------- | ----------------- | --------------- | ----------------------- | ------------ | ------------------- |
@@ -77,7 +107,7 @@ The misses, as the script listed them:
 
 Every other figure meets its limit. The least high-range bandwidth is 21.7 GHz (slow_cold_low), the largest overshoot is 1.66 % (low range, rwcs_tfast_cold_low), the least phase margin is 81 deg and the largest common-mode error after power-up is 11.3 mV. The largest npn13G2 VCE is 1.457 V during power-up at rbcs_tslow_cold_high, which is 43 mV under the limit and the smallest margin outside the gain.
 
-## Reading
+### Reading of the first run
 
 Only the high-range gain misses, and it misses at both ends. Over the crossings it spans 14.39 to 17.50 dB, which is wider than the 3 dB window, so centering the gain alone cannot close it.
 

@@ -8,36 +8,36 @@ The `step_tail` bench (`benches/step_tail.sp`) applies the same 100 mV different
 
 The bench limits the time step to 20 ps. Against a 0.5 ps limit this moves the readings at 1 ns and 20 ns by less than 1 µV and runs twenty times faster.
 
-| Corner | tail_pct (%) |
-|---|---:|
-| typical | 1.61 |
-| slow_cold | 1.97 |
-| slow_hot | 0.66 |
-| fast_hot | 0.65 |
-| fast_cold | 2.40 |
+| Corner | tail_pct, first circuit (%) | tail_pct, now (%) |
+|---:|---:|---:|
+| typical | 1.61 | 0.10 |
+| slow_cold | 1.97 | 0.29 |
+| slow_hot | 0.66 | -0.52 |
+| fast_hot | 0.65 | -0.43 |
+| fast_cold | 2.40 | 0.77 |
 
-These come from `signoff sim signoff/elmtaper.toml step_tail --corner NAME` on the schematic netlists of commit dc48d08, one corner at a time. The tail rises at every corner, so the row does not need `as_printed`. It is larger at the cold corners than at the hot ones.
+The first column comes from `signoff sim signoff/elmtaper.toml step_tail --corner NAME` on the schematic netlists of commit dc48d08 (8 CE units a side, six buffer units). The second comes from `signoff run` of the present schematic (16 CE units a side, three buffer units). The tail now falls at the hot corners, where the followers and the buffer outweigh the CE pair. signoff would fail a tail that met the 1 % limit only by being negative, so a fall of more than 1 % would still show as a miss.
 
 ## Step to 100 ns
 
-You make the tables below with `make tail-study`, which runs `studies/tail/study.tcl` at typical on copies of the schematic netlists in `build/tail` and writes `build/tail/table.txt`. The figures here were made on the schematics of commit dc48d08. The last column turns self-heating off in every npn13G2 with `selft=0`, as a diagnosis only.
+You make the tables below with `make tail-study`, which runs `studies/tail/study.tcl` at typical on copies of the schematic netlists in `build/tail` and writes `build/tail/table.txt`. The last column turns self-heating off in every npn13G2 with `selft=0`, as a diagnosis only.
 
-| Time (ns) | Differential output (V) | With selft=0 (V) |
-|---:|---:|---:|
-| 0.2 | 0.6222 | 0.6285 |
-| 1 | 0.6231 | 0.6285 |
-| 2 | 0.6240 | 0.6285 |
-| 5 | 0.6266 | 0.6284 |
-| 10 | 0.6297 | 0.6284 |
-| 20 | 0.6331 | 0.6284 |
-| 50 | 0.6354 | 0.6284 |
-| 100 | 0.6356 | 0.6285 |
+| Time (ns) | First circuit (V) | Now (V) | Now, with selft=0 (V) |
+|---:|---:|---:|---:|
+| 0.2 | 0.6222 | 0.6307 | 0.6360 |
+| 1 | 0.6231 | 0.6309 | 0.6361 |
+| 2 | 0.6240 | 0.6309 | 0.6360 |
+| 5 | 0.6266 | 0.6311 | 0.6360 |
+| 10 | 0.6297 | 0.6313 | 0.6360 |
+| 20 | 0.6331 | 0.6316 | 0.6360 |
+| 50 | 0.6354 | 0.6318 | 0.6360 |
+| 100 | 0.6356 | 0.6318 | 0.6360 |
 
-Without self-heating the output is flat within 0.1 mV after 200 ps, so the whole tail is thermal. With self-heating it rises by 10.0 mV from 1 to 20 ns and by 12.5 mV (2.0 % of the step) from 1 to 100 ns, where it has nearly settled.
+Without self-heating the output is flat within 0.1 mV after 200 ps, so the whole tail is thermal. In the first circuit the output rose by 10.0 mV from 1 to 20 ns and by 12.5 mV (2.0 % of the step) from 1 to 100 ns. Now it rises by 0.7 mV from 1 to 20 ns and by 0.9 mV (0.14 %) from 1 to 100 ns.
 
 ## Groups
 
-The study takes the self-heating out of one group of npn13G2 units at a time and reads the tail from 1 to 20 ns again. It does this with `selft=0` and with `selft=0.001`, which leaves a thermal resistance of 11 K/W and a static rise under 0.01 K. As a cross-check it also leaves the heating in one group alone, with every other group at `selft=0.001`. The shares are of the full tail of 10.04 mV.
+The study takes the self-heating out of one group of npn13G2 units at a time and reads the tail from 1 to 20 ns again. It does this with `selft=0` and with `selft=0.001`, which leaves a thermal resistance of 11 K/W and a static rise under 0.01 K. As a cross-check it also leaves the heating in one group alone, with every other group at `selft=0.001`. In the first circuit the tail was 10.04 mV:
 
 | Group | Tail with selft=0 (mV) | Tail with selft=0.001 (mV) | Share (%) | Tail of this group alone (mV) | Share alone (%) |
 |---|---:|---:|---:|---:|---:|
@@ -51,16 +51,12 @@ The study takes the self-heating out of one group of npn13G2 units at a time and
 | bias | 9.65 | 10.42 | -3.8 | -0.06 | -0.6 |
 | sum | | | 97.8 | | 98.8 |
 
-Take the shares from the `selft=0.001` runs. With `selft=0` on a single group, ngspice 45 gives tails that do not add up (their shares sum to -28 %). EF2 at `selft=0` raises the tail to 28.4 mV, while EF1, whose units carry the same current density and see about the same swing of VCE, leaves it unchanged. With `selft=0.001` the two ways of counting agree with each other and add up to about 98 %. The cause inside ngspice was not found. With `selft=0` on every unit the tail is -0.06 mV, as expected, so the selft=0 column of the 100 ns table is sound.
+Take the shares from the `selft=0.001` runs. With `selft=0` on a single group, ngspice 45 gives tails that do not add up (EF2 at `selft=0` raises the tail to 28.4 mV, while EF1, whose units see about the same swing, leaves it unchanged). With `selft=0.001` the two ways of counting agree and add up to about 98 %. The cause inside ngspice was not found. With `selft=0` on every unit the tail is -0.06 mV, as expected.
 
-The tail is the difference of two larger terms. The CE pair makes +16 mV. On the side whose current rises, the CE units dissipate more (the current step times a VCE of about 0.8 V) and warm up over the next tens of nanoseconds, and their falling Vbe raises the current further. The followers and the output buffer pull the other way by about 6.7 mV together. Their current is fixed, so on the side whose output rises their VCE falls, they cool, and their rising Vbe pulls that output back. The CB units, the rail diodes and the bias contribute almost nothing.
+The tail is the difference of two larger terms. On the side whose current rises, the CE units dissipate more (the current step times a VCE of about 0.8 V), warm up over the next tens of nanoseconds, and their falling Vbe raises the current further. The followers and the output buffer pull the other way. Their current is fixed, so on the side whose output rises their VCE falls, they cool, and their rising Vbe pulls that output back.
+
+The CE pair now has 16 units a side, so each unit takes half the power step and half the temperature swing, and its own term falls from 16.4 to 8.9 mV. The three buffer units each take twice the power step of the six before, and the buffer's term grows from -1.8 to -3.8 mV. The followers are unchanged at about -5 mV together. The sum is 0.65 mV at typical.
 
 ## What the tail means for the ADC
 
-An ADC that samples within a few nanoseconds of a step reads a value that still depends on the signal of the last 100 ns. Five nanoseconds after the step the output is still 1.4 % of the step below its final value, and because the error depends on the signal's history, a static gain calibration cannot remove it.
-
-## Remedies
-
-The circuit is not changed. The tail can be cut by spreading the CE pair over more units at a lower density, so that each unit's power step and temperature swing shrink. In the study's copy of the netlist, 16 CE units a side on the same sinks cut the tail at typical from 1.61 % to 0.46 % (3.2 mV). The step rose from 0.6231 to 0.6845 V (0.8 dB), because the intrinsic emitter resistance of the CE pair halves, so the loads or Ra must be trimmed back to 16 dB. The note on the offset yield proposes 16 CE units a side as well, for its own reasons. Before the change is made, check fT at about 0.3 mA/unit (191 GHz against about 255 GHz at 0.6 mA/unit), the bandwidth and the fast_hot headroom.
-
-A lower VCE across the CE pair (a lower vcb, with the CB taking the difference) should cut the CE's power step roughly in proportion. It was not simulated, and it leaves little room, because the largest VCE is already 1.40 V at fast_hot against the 1.5 V limit. The net tail depends on the balance between the CE and the followers, so any change must be checked at every corner, where the tail now ranges from 0.65 to 2.40 %.
+An ADC that samples within a few nanoseconds of a step reads a value that still depends on the signal of the last 100 ns. In the first circuit, five nanoseconds after the step the output was still 1.4 % of the step below its final value. Now it is within 0.12 % at typical and within 0.8 % at every corner. Because the error depends on the signal's history, a static gain calibration cannot remove it, and the model carries it as a slow pole and zero.
