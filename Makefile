@@ -3,11 +3,13 @@
 CELLS := input_termination core output_buffer cmfb bias diode_rail
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PCELLS := build/layout/pcells/done
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/elmtaper.toml)
 
-.PHONY: all netlist test unit-test signoff density crossings noise-contributions tail-study offset-contributions clean
+.PHONY: all netlist model layout picture test unit-test signoff density crossings noise-contributions tail-study offset-contributions eye eye-transistors datasheet clean
 
-all: netlist
+all: netlist model
 	@test -n "$(BENCHES)" || { echo "no benches in signoff/elmtaper.toml"; exit 1; }
 	for bench in $(BENCHES); do \
 		signoff sim signoff/elmtaper.toml $$bench --corner typical --samples 0 || exit 1; \
@@ -19,13 +21,43 @@ netlist: $(NETLISTS) benches/meas/vce.inc
 build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $<
 
-test: netlist unit-test signoff
+model: build/model/elmtaper.osdi
+
+# Write beside the target and rename, so that a running ngspice keeps its copy
+build/model/elmtaper.osdi: model/elmtaper.va
+	mkdir -p build/model
+	openvaf $< -o $@.new
+	mv $@.new $@
+
+layout: build/layout/core.gds
+
+$(PCELLS): layout/pcells.py
+	mkdir -p build/layout/pcells
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout OUT=build/layout/pcells klayout -zz -r layout/pcells.py
+	touch $@
+
+build/layout/core_ladder.gds build/layout/core_cascode.gds: build/layout/%.gds: layout/%.tcl $(PCELLS)
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1
+	test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+build/layout/core.gds: layout/core.tcl build/layout/core_ladder.gds build/layout/core_cascode.gds
+	rm -f $@
+	$(MAGIC) $< > build/layout/core.log 2>&1
+	test -s $@ || { echo "magic wrote no $@, see build/layout/core.log"; exit 1; }
+
+picture: build/layout/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py
+
+test: netlist layout unit-test signoff
 
 unit-test:
 	tclsh tests/run_meas.tcl
 	tclsh tests/density/parse.tcl
+	tclsh tests/run_fit.tcl
+	tclsh tests/run_eye.tcl
 
-signoff: netlist
+signoff: netlist layout model
 	cat signoff/pending
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -47,6 +79,16 @@ tail-study: netlist
 
 offset-contributions: netlist
 	tclsh studies/offset/contributions.tcl build/offset
+
+eye: netlist layout model
+	tclsh studies/eye/eye.tcl
+
+eye-transistors: netlist layout model
+	tclsh studies/eye/eye.tcl transistors
+
+datasheet: netlist layout picture
+	tclsh studies/datasheet/plots.tcl
+	tclsh studies/datasheet/table.tcl
 
 clean:
 	rm -rf build

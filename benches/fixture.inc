@@ -21,3 +21,4 @@ xsamplep outp 0 cap_cmim w=8.13u l=8.13u m=1
 xloadp outp vcm 0 rsil w=1u l=71.5u m=1 b=0
 xsamplen outn 0 cap_cmim w=8.13u l=8.13u m=1
 xloadn outn vcm 0 rsil w=1u l=71.5u m=1 b=0
+

@@ -2,6 +2,7 @@
 .param range_level={vdd}
 .include netlist/elmtaper.spice
 .include benches/fixture.inc
+.include benches/nodeset.inc
 vcc vcc 0 {vdd}
 
 * one input source split into a balanced pair

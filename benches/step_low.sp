@@ -2,6 +2,7 @@
 .param range_level=0
 .include netlist/elmtaper.spice
 .include benches/fixture.inc
+.include benches/nodeset.inc
 vcc vcc 0 {vdd}
 
 * 100 mV differential step at the pins, 15 ps edge

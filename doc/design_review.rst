@@ -87,3 +87,13 @@ The architecture was reviewed before any circuit existed, against the specificat
      - Minor
      - ``make test`` runs ``signoff run`` on each configuration and fails on its exit status.
      - CI
+   * - L1
+     - Extracted core, slow_hot: wide Metal3 and Metal4 collector buses put 39 fF on each of cn and cp, 20 fF of it between them, and the high-range bandwidth fell to 10.3 GHz.
+     - Serious
+     - Each side's load became six stripes, one over each CB unit, so that the collectors need no bus. cn and cp now carry 12 fF each and 0.9 fF between them, and the extracted bandwidth is 18.4 GHz at slow_hot.
+     - ``bandwidth_high`` of ``signoff/elmtaper_core.toml``
+   * - L2
+     - Extracted core, fast_hot and slow_hot: the operating point of a few benches did not converge, because the shorted dummy units leave the solver nearly singular.
+     - Minor
+     - The internal nodes of a dummy whose terminals are all on one net are held only by gmin. The solver takes gmin=1e-11 (ten times its default, 40 pA at 3.6 V), and the benches that need an operating point start it near the bias (``benches/nodeset.inc``). The nodeset is kept out of runs that start with ``uic``, where ngspice takes it as initial conditions.
+     - every bench that needs an operating point

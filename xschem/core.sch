@@ -35,9 +35,9 @@ on purpose.} -620 10 0 0 0.2 0.2 {}
 T {Bleed, 1 to 3 mA,
 28 um2 against
 Vth mismatch} -420 70 0 0 0.2 0.2 {}
-T {150 ohm load, 35 um2
-for 0.3 % matching} -620 250 0 0 0.2 0.2 {}
-T {Wire loads} -720 450 0 0 0.2 0.2 {}
+T {150 ohm load as six
+stripes, one over each
+CB unit, 55 um2 in all} -620 250 0 0 0.2 0.2 {}
 T {Side n} 700 -1010 0 1 0.2 0.2 {}
 T {15 units at 0.6 mA,
 9 mA in all} 620 -850 0 1 0.2 0.2 {}
@@ -68,15 +68,14 @@ on purpose.} 620 10 0 1 0.2 0.2 {}
 T {Bleed, 1 to 3 mA,
 28 um2 against
 Vth mismatch} 420 70 0 1 0.2 0.2 {}
-T {150 ohm load, 35 um2
-for 0.3 % matching} 620 250 0 1 0.2 0.2 {}
-T {Wire loads} 720 450 0 1 0.2 0.2 {}
+T {150 ohm load as six
+stripes, one over each
+CB unit, 55 um2 in all} 620 250 0 1 0.2 0.2 {}
 T {Rb, about 71 ohm,
 sets the low range} -140 -290 0 0 0.2 0.2 {}
 T {Range switch, 400 um,
 Ron a tenth of the
 high-range degeneration} 40 -290 0 0 0.2 0.2 {}
-T {Wire loads on the shared lines} -320 650 0 0 0.2 0.2 {}
 C {iopin.sym} -1000 -1100 0 1 {name=p1 lab=inp}
 C {iopin.sym} -1000 -1070 0 1 {name=p2 lab=inn}
 C {iopin.sym} -1000 -1040 0 1 {name=p3 lab=cp}
@@ -198,9 +197,9 @@ C {lab_pin.sym} -380 -10 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} -420 20 0 0 {name=l34 lab=cmfb_ctl}
 C {lab_pin.sym} -380 50 0 1 {name=l35 lab=gnd}
 C {lab_pin.sym} -380 20 0 1 {name=l36 lab=gnd}
-C {sg13g2_pr/rppd.sym} -600 200 0 0 {name=RLp
-w=8u
-l=4.36u
+C {sg13g2_pr/rppd.sym} -600 200 0 0 {name=RLp[5:0]
+w=1.665u
+l=5.5u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -209,27 +208,6 @@ m=1
 }
 C {lab_pin.sym} -600 170 0 1 {name=l37 lab=vcc}
 C {lab_pin.sym} -600 230 0 1 {name=l38 lab=cn}
-C {sg13g2_pr/cap_cpara.sym} -700 400 0 0 {name=CW_inp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -700 370 0 1 {name=l39 lab=inp}
-C {lab_pin.sym} -700 430 0 1 {name=l40 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -600 400 0 0 {name=CW_e1p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 370 0 1 {name=l41 lab=e1p}
-C {lab_pin.sym} -600 430 0 1 {name=l42 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -500 400 0 0 {name=CW_e2p model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} -500 370 0 1 {name=l43 lab=e2p}
-C {lab_pin.sym} -500 430 0 1 {name=l44 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -400 400 0 0 {name=CW_sp model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} -400 370 0 1 {name=l45 lab=sp}
-C {lab_pin.sym} -400 430 0 1 {name=l46 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=CW_mp model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} -300 370 0 1 {name=l47 lab=mp}
-C {lab_pin.sym} -300 430 0 1 {name=l48 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -200 400 0 0 {name=CW_xp model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} -200 370 0 1 {name=l49 lab=xp}
-C {lab_pin.sym} -200 430 0 1 {name=l50 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -100 400 0 0 {name=CW_cn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 370 0 1 {name=l51 lab=cn}
-C {lab_pin.sym} -100 430 0 1 {name=l52 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 600 -900 0 1 {name=QEF1n[14:0]
 model=npn13G2
 spiceprefix=X
@@ -339,9 +317,9 @@ C {lab_pin.sym} 380 -10 0 0 {name=l85 lab=xn}
 C {lab_pin.sym} 420 20 0 1 {name=l86 lab=cmfb_ctl}
 C {lab_pin.sym} 380 50 0 0 {name=l87 lab=gnd}
 C {lab_pin.sym} 380 20 0 0 {name=l88 lab=gnd}
-C {sg13g2_pr/rppd.sym} 600 200 0 1 {name=RLn
-w=8u
-l=4.36u
+C {sg13g2_pr/rppd.sym} 600 200 0 1 {name=RLn[5:0]
+w=1.665u
+l=5.5u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -350,27 +328,6 @@ m=1
 }
 C {lab_pin.sym} 600 170 0 1 {name=l89 lab=vcc}
 C {lab_pin.sym} 600 230 0 1 {name=l90 lab=cp}
-C {sg13g2_pr/cap_cpara.sym} 700 400 0 1 {name=CW_inn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 370 0 1 {name=l91 lab=inn}
-C {lab_pin.sym} 700 430 0 1 {name=l92 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 1 {name=CW_e1n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 1 {name=l93 lab=e1n}
-C {lab_pin.sym} 600 430 0 1 {name=l94 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 500 400 0 1 {name=CW_e2n model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 500 370 0 1 {name=l95 lab=e2n}
-C {lab_pin.sym} 500 430 0 1 {name=l96 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 1 {name=CW_sn model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 1 {name=l97 lab=sn}
-C {lab_pin.sym} 400 430 0 1 {name=l98 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 1 {name=CW_mn model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 1 {name=l99 lab=mn}
-C {lab_pin.sym} 300 430 0 1 {name=l100 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 1 {name=CW_xn model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 200 370 0 1 {name=l101 lab=xn}
-C {lab_pin.sym} 200 430 0 1 {name=l102 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 400 0 1 {name=CW_cp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 370 0 1 {name=l103 lab=cp}
-C {lab_pin.sym} 100 430 0 1 {name=l104 lab=gnd}
 C {sg13g2_pr/rppd.sym} -80 -340 0 0 {name=RB
 w=8.19u
 l=2u
@@ -396,32 +353,3 @@ C {lab_pin.sym} 80 -370 0 1 {name=l107 lab=mp}
 C {lab_pin.sym} 40 -340 0 0 {name=l108 lab=gain_high}
 C {lab_pin.sym} 80 -310 0 1 {name=l109 lab=mn}
 C {lab_pin.sym} 80 -340 0 1 {name=l110 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=CW_bias_f model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -300 570 0 1 {name=l111 lab=bias_f}
-C {lab_pin.sym} -300 630 0 1 {name=l112 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=CW_bias_ce model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 570 0 1 {name=l113 lab=bias_ce}
-C {lab_pin.sym} -200 630 0 1 {name=l114 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -100 600 0 0 {name=CW_vcb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 570 0 1 {name=l115 lab=vcb}
-C {lab_pin.sym} -100 630 0 1 {name=l116 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW_cmfb_ctl model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l117 lab=cmfb_ctl}
-C {lab_pin.sym} 0 630 0 1 {name=l118 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=CW_gain_high model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 570 0 1 {name=l119 lab=gain_high}
-C {lab_pin.sym} 100 630 0 1 {name=l120 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CW_rail model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 1 {name=l121 lab=rail}
-C {lab_pin.sym} 200 630 0 1 {name=l122 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CW_vcc model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 1 {name=l123 lab=vcc}
-C {lab_pin.sym} 300 630 0 1 {name=l124 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -800 400 0 0 {name=CW_tp[7:0] model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -800 370 0 1 {name=l125 lab=tp[7:0]}
-C {lab_pin.sym} -800 430 0 1 {name=l126 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 1 {name=CW_tn[7:0] model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l127 lab=tn[7:0]}
-C {lab_pin.sym} 800 430 0 1 {name=l128 lab=gnd}
-T {Sink emitter
-straps, 1 fF each} -840 460 0 0 0.2 0.2 {}

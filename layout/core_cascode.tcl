@@ -1,0 +1,511 @@
+# Cascode half of the core
+
+set kit $env(PDK_ROOT)/ihp-sg13g2
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pitch_x 5.8
+
+# Floorplan, bottom to top
+set y_ra 1.61
+set pitch_ra 3.55
+set y_switch 8.0
+set y_rb [expr {$y_switch + 8.6}]
+set y_bus 22.5
+set y_sink 35.0
+set y_sink_r [expr {$y_sink - 8.37}]
+set y_ce1 [expr {$y_sink + 11.25}]
+set y_ce2 [expr {$y_ce1 + 6.21}]
+set y_side_pins [expr {$y_ce2 + 8.2}]
+set y_cb [expr {$y_side_pins + 2.8}]
+set y_bleed [expr {$y_cb + 0.08}]
+set x_bleed -57.9
+set y_unit [expr {$y_cb + 4.21}]
+set top [expr {$y_unit + 7.0}]
+
+# Bus bottoms and tops by side, A for p and B for n
+# Both sides of a pair share one layer, so side A takes the lower bus everywhere.
+set s_bus [dict create A [list [expr {$y_sink + 2.1}] [expr {$y_sink + 4.5}]] B [list [expr {$y_sink + 4.9}] [expr {$y_sink + 7.3}]]]
+set e2_low [dict create A [list [expr {$y_sink + 8.5}] [expr {$y_sink + 8.9}]] B [list [expr {$y_sink + 9.3}] [expr {$y_sink + 9.7}]]]
+set e2_high [dict create A [list [expr {$y_ce1 + 2.1}] [expr {$y_ce1 + 2.5}]] B [list [expr {$y_ce1 + 3.2}] [expr {$y_ce1 + 3.6}]]]
+set x_bus [dict create A [list [expr {$y_ce2 + 2.0}] [expr {$y_ce2 + 4.6}]] B [list [expr {$y_ce2 + 5.05}] [expr {$y_ce2 + 7.65}]]]
+
+# Paint one rectangle in um
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Paint a p-side rectangle and its mirror image
+proc twin {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# Paint a via box with its metals
+# Magic's via box holds the cuts with 5 nm to spare, so both metals are grown by
+# 5 nm across the box and 50 nm along it to meet Vn.c and Vn.c1. A box takes
+# n cuts a side when it is 0.41 n - 0.2 um long, and at most three rows keep
+# the close cut spacing.
+proc via {cut lower upper x1 y1 x2 y2} {
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set along_x 0.05
+        set along_y 0.005
+    } else {
+        set along_x 0.005
+        set along_y 0.05
+    }
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x1 - $along_x}] [expr {$y1 - $along_y}] [expr {$x2 + $along_x}] [expr {$y2 + $along_y}]
+    }
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+# Stack the vias from metal first to metal last + 1 on one box
+proc vias {first last x1 y1 x2 y2} {
+    for {set n $first} {$n <= $last} {incr n} {
+        via via$n metal$n metal[expr {$n + 1}] $x1 $y1 $x2 $y2
+    }
+}
+
+proc twin_vias {first last x1 y1 x2 y2} {
+    vias $first $last $x1 $y1 $x2 $y2
+    vias $first $last [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# Place a cell with its origin at x y
+proc place {cell x y {orientation ""}} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    if {$orientation eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+}
+
+# Place a p-side cell and its mirror image
+proc twin_place {cell x y} {
+    place $cell $x $y
+    place $cell [expr {-$x}] $y h
+}
+
+# Place a substrate tie and its mirror image, with Metal1 from x + 0.14 to x + 0.64
+proc twin_tie {x y} {
+    place ptap1 $x $y
+    place ptap1 [expr {-$x - 0.78}] $y
+}
+
+# Label a port on painted metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc slot_x {index count} {
+    global pitch_x
+    expr {($index - ($count - 1) / 2.0) * $pitch_x}
+}
+
+proc low {bus kind} {lindex [dict get $bus $kind] 0}
+proc high {bus kind} {lindex [dict get $bus $kind] 1}
+proc middle {bus kind} {expr {([low $bus $kind] + [high $bus $kind]) / 2.0}}
+
+# Read kit and PCell layouts as they are
+gds readonly true
+gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+foreach cell {core_bleed core_switch core_ra core_rb core_sink_r core_load_unit} {
+    gds read $root/build/layout/pcells/$cell.gds
+}
+
+load core_cascode -force
+snap internal
+
+# Sink row over its emitter resistors
+# Each sink collector carries up to 0.7 mA, so its bar gets a second row of Via1
+# on a Metal1 extension.
+set sink_order {D A B B A A B B A A B B A A B B A D}
+for {set index 0} {$index < 18} {incr index} {
+    set x [slot_x $index 18]
+    set kind [lindex $sink_order $index]
+    place npn13G2 $x $y_sink
+    place core_sink_r [expr {$x - 2}] $y_sink_r
+
+    # Join the sink emitter to its resistor
+    via via1 metal1 metal2 [expr {$x - 1.85}] [expr {$y_sink_r + 4.08}] [expr {$x + 1.85}] [expr {$y_sink_r + 4.28}]
+    rect metal2 [expr {$x - 0.7}] [expr {$y_sink_r + 4.075}] [expr {$x + 0.7}] $y_sink
+
+    if {$kind eq "D"} {
+        # Short the dummy and ground it through the shorted dummy resistor
+        rect metal1 [expr {$x - 0.2}] [expr {$y_sink - 1.26}] [expr {$x + 0.2}] [expr {$y_sink + 1.25}]
+        set outer [expr {$x < 0 ? $x - 2.55 : $x + 2.25}]
+        rect metal1 $outer [expr {$y_sink_r - 0.6}] [expr {$outer + 0.3}] [expr {$y_sink_r + 4.33}]
+        rect metal1 [expr {min($outer, $x - 1.9)}] [expr {$y_sink_r + 4.03}] [expr {max($outer + 0.3, $x + 1.9)}] [expr {$y_sink_r + 4.33}]
+        continue
+    }
+
+    # Raise the collector to its emitter bus
+    rect metal1 [expr {$x - 0.925}] [expr {$y_sink + 1.01}] [expr {$x + 0.925}] [expr {$y_sink + 1.69}]
+    via via1 metal1 metal2 [expr {$x - 0.8}] [expr {$y_sink + 1.03}] [expr {$x + 0.8}] [expr {$y_sink + 1.65}]
+    rect metal2 [expr {$x - 0.45}] [expr {$y_sink + 1.03}] [expr {$x + 0.45}] [high $s_bus $kind]
+    via via2 metal2 metal3 [expr {$x - 0.31}] [expr {[middle $s_bus $kind] - 0.31}] [expr {$x + 0.31}] [expr {[middle $s_bus $kind] + 0.31}]
+}
+
+# Run bias_ce along the sink bases and out to the left edge
+rect metal1 -46.85 [expr {$y_sink - 1.26}] 46.85 [expr {$y_sink - 1.02}]
+vias 1 2 -46.8 [expr {$y_sink - 1.24}] -46.0 [expr {$y_sink - 1.04}]
+rect metal3 -70 [expr {$y_sink - 1.64}] -45.95 [expr {$y_sink - 0.64}]
+
+# CE rows, the upper one in the opposite order
+# Lower row: emitters drop on metal4 over the column, bases drop on metal2 to
+# the e2 tracks below, collectors jog inward into the gap and rise on metal2.
+# Upper row: emitters jog outward on metal3 and drop on metal4 in the gap, bases
+# drop to the e2 tracks between the rows, collectors jog outward and rise.
+set ce_rows [list $y_ce1 {D A B B A A B B A A B B A A B B A D} $y_ce2 {D B A A B B A A B B A A B B A A B D}]
+foreach {y order} $ce_rows {
+    set upper [expr {$y == $y_ce2}]
+    for {set index 0} {$index < 18} {incr index} {
+        set x [slot_x $index 18]
+        set kind [lindex $order $index]
+        set outward [expr {$x < 0 ? -1 : 1}]
+        place npn13G2 $x $y
+        if {$kind eq "D"} {
+            rect metal1 [expr {$x - 0.2}] [expr {$y - 1.26}] [expr {$x + 0.2}] [expr {$y + 1.25}]
+            continue
+        }
+
+        # Drop the emitter to its bus
+        vias 2 2 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+        set bus_mid [middle $s_bus $kind]
+        if {$upper} {
+            set strap [expr {$x + 2.05 * $outward}]
+            rect metal3 [expr {min($x - 0.6, $strap - 0.35)}] [expr {$y - 0.31}] [expr {max($x + 0.6, $strap + 0.35)}] [expr {$y + 0.31}]
+            via via3 metal3 metal4 [expr {$strap - 0.31}] [expr {$y - 0.31}] [expr {$strap + 0.31}] [expr {$y + 0.31}]
+        } else {
+            set strap $x
+            via via3 metal3 metal4 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+        }
+        rect metal4 [expr {$strap - 0.35}] [low $s_bus $kind] [expr {$strap + 0.35}] $y
+        via via3 metal3 metal4 [expr {$strap - 0.31}] [expr {$bus_mid - 0.31}] [expr {$strap + 0.31}] [expr {$bus_mid + 0.31}]
+
+        # Drop the base to its e2 track
+        set track [expr {$upper ? [middle $e2_high $kind] : [middle $e2_low $kind]}]
+        via via1 metal1 metal2 [expr {$x - 0.8}] [expr {$y - 1.24}] [expr {$x + 0.8}] [expr {$y - 1.04}]
+        rect metal2 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$y - 1.04}]
+        via via2 metal2 metal3 [expr {$x - 0.2}] [expr {$track - 0.1}] [expr {$x + 0.2}] [expr {$track + 0.1}]
+
+        # Raise the collector through the gap to its x bus
+        set riser [expr {$upper ? $x + 1.6 * $outward : $x - 1.6 * $outward}]
+        via via1 metal1 metal2 [expr {$x - 0.8}] [expr {$y + 1.03}] [expr {$x + 0.8}] [expr {$y + 1.23}]
+        rect metal2 [expr {min($x - 0.85, $riser - 0.35)}] [expr {$y + 1.025}] [expr {max($x + 0.85, $riser + 0.35)}] [expr {$y + 1.6}]
+        rect metal2 [expr {$riser - 0.35}] [expr {$y + 1.025}] [expr {$riser + 0.35}] [high $x_bus $kind]
+        set bus_mid [middle $x_bus $kind]
+        vias 2 3 [expr {$riser - 0.31}] [expr {$bus_mid - 0.31}] [expr {$riser + 0.31}] [expr {$bus_mid + 0.31}]
+    }
+
+    # Tie the row ends to their dummies
+    twin_tie -53.5 [expr {$y - 0.39}]
+    twin metal1 -53.36 [expr {$y - 0.3}] -49.1 [expr {$y + 0.3}]
+}
+
+# Lay the sp and sn buses on metal3 between the sink and CE rows
+# Each leaves at its own end toward Ra, where up to 1.5 mA of step current runs.
+foreach {kind left right} {A -55.0 46.0 B -46.0 55.0} {
+    rect metal3 $left [low $s_bus $kind] $right [high $s_bus $kind]
+}
+
+# Lay the e2 tracks and join the two levels at their own row ends
+foreach {kind left right joint} {A -47.9 44.2 -47.7 B -44.2 47.9 47.7} {
+    foreach tracks [list $e2_low $e2_high] {
+        rect metal3 $left [low $tracks $kind] $right [high $tracks $kind]
+    }
+    rect metal3 [expr {$joint - 0.2}] [low $e2_low $kind] [expr {$joint + 0.2}] [high $e2_high $kind]
+}
+
+# Lay the xp and xn buses on metal3 and metal4 between the CE and CB rows
+# Up to 4.5 mA runs along xp at its bleed end, so the two layers carry it together.
+foreach {kind left right} {A -56.82 45.6 B -45.6 56.82} {
+    foreach layer {metal3 metal4} {
+        rect $layer $left [low $x_bus $kind] $right [high $x_bus $kind]
+    }
+}
+
+# CB row above the middle twelve columns, each unit under its own sixth of its side's load
+# A side's load is six parallel rppd units, one over each CB unit, so every
+# collector feeds its own unit straight up and no wire along the row carries DC.
+# The order maps A onto B when mirrored, so the two sides' columns are mirror
+# images and both ties span the same ten pitches.
+# A collector's 1.5 mA rises through eight Via1 cuts, whose lower row sits on a
+# 3 um Metal1 plate, and a 1.5 um metal2 strip to eight Via1 cuts that straddle
+# the unit's bar. The plate stops under the upper row to keep it small. The
+# emitter box drops through a 4 x 3 array of Via2 onto a 1.6 um metal2 strap.
+set cb_order {D A B A B B B A A A B A B D}
+set tie [dict create A [list 5 [expr {$y_cb + 2.35}] -34.3] B [list 4 [expr {$y_unit + 0.25}] 34.3]]
+for {set index 0} {$index < 14} {incr index} {
+    set x [slot_x $index 14]
+    set kind [lindex $cb_order $index]
+    place npn13G2 $x $y_cb
+    place core_load_unit [expr {$x - 0.8325}] $y_unit
+    if {$kind eq "D"} {
+        rect metal1 [expr {$x - 0.2}] [expr {$y_cb - 1.26}] [expr {$x + 0.2}] [expr {$y_cb + 1.25}]
+        continue
+    }
+
+    # Drop the emitter to its x bus
+    set bus_mid [middle $x_bus $kind]
+    rect metal2 [expr {$x - 0.8}] [low $x_bus $kind] [expr {$x + 0.8}] [expr {$y_cb - 0.5}]
+    vias 2 3 [expr {$x - 0.72}] [expr {$bus_mid - 0.515}] [expr {$x + 0.72}] [expr {$bus_mid + 0.515}]
+
+    # Raise the collector to the bottom bar of its load unit
+    rect metal1 [expr {$x - 1.5}] [expr {$y_cb + 1.01}] [expr {$x + 1.5}] [expr {$y_cb + 1.86}]
+    via via1 metal1 metal2 [expr {$x - 0.72}] [expr {$y_cb + 1.6}] [expr {$x + 0.72}] [expr {$y_cb + 2.22}]
+    rect metal2 [expr {$x - 0.75}] [expr {$y_cb + 1.6}] [expr {$x + 0.75}] [expr {$y_unit - 0.2}]
+    rect metal1 [expr {$x - 0.8125}] [expr {$y_unit - 0.95}] [expr {$x + 0.8125}] [expr {$y_unit - 0.13}]
+    via via1 metal1 metal2 [expr {$x - 0.72}] [expr {$y_unit - 0.9}] [expr {$x + 0.72}] [expr {$y_unit - 0.18}]
+
+    # Stack the top bar up to the vcc band
+    # The end units take their TopVia1 cuts 1 um inward, so the band stops short of
+    # the cn and cp risers. Their metal5 pad then runs up to the top edge, to carry
+    # the sideways current at 0.7 mA/um.
+    rect metal1 [expr {$x - 0.8125}] [expr {$y_unit + 5.63}] [expr {$x + 0.8125}] [expr {$y_unit + 6.45}]
+    vias 1 4 [expr {$x - 0.72}] [expr {$y_unit + 5.68}] [expr {$x + 0.72}] [expr {$y_unit + 6.4}]
+    set cut_x $x
+    if {abs($x) > 30} {
+        set cut_x [expr {$x > 0 ? $x - 1.0 : $x + 1.0}]
+        set left [expr {$x > 0 ? $cut_x - 1.25 : $x - 0.77}]
+        set right [expr {$x > 0 ? $x + 0.77 : $cut_x + 1.25}]
+        rect metal5 $left [expr {$y_unit + 5.58}] $right $top
+    }
+    rect metal5 [expr {$cut_x - 1.25}] [expr {$y_unit + 5.58}] [expr {$cut_x + 1.25}] [expr {$y_unit + 6.4}]
+    rect via5 [expr {$cut_x - 1.15}] [expr {$y_unit + 5.68}] [expr {$cut_x + 1.15}] [expr {$y_unit + 6.3}]
+
+    # Tap the collector for its side's tie
+    set y [lindex [dict get $tie $kind] 1]
+    if {$kind eq "A"} {
+        vias 2 4 [expr {$x - 0.31}] [expr {$y - 0.1}] [expr {$x + 0.31}] [expr {$y + 0.1}]
+    } else {
+        vias 2 3 [expr {$x - 0.1}] [expr {$y_unit - 0.82}] [expr {$x + 0.1}] [expr {$y_unit - 0.2}]
+        rect metal4 [expr {$x - 0.1}] [expr {$y_unit - 0.8}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Tie each side's six collectors together and lead them up to its pad
+# The ties carry only the mismatch between units, so they are 0.2 um lines: cn on
+# metal5 between the collector plates and the unit bars, cp on metal4 just above
+# the unit bars. Each rises at its own end of the row, outside the vcc band.
+foreach kind {A B} {
+    lassign [dict get $tie $kind] layer y riser
+    set xs {}
+    for {set index 0} {$index < 14} {incr index} {
+        if {[lindex $cb_order $index] eq $kind} {
+            lappend xs [slot_x $index 14]
+        }
+    }
+    rect metal$layer [expr {min([lindex $xs 0], $riser - 0.1)}] [expr {$y - 0.1}] [expr {max([lindex $xs end], $riser + 0.1)}] [expr {$y + 0.1}]
+    if {$layer < 5} {
+        via via4 metal4 metal5 [expr {$riser - 0.3}] [expr {$y - 0.1}] [expr {$riser + 0.3}] [expr {$y + 0.1}]
+    }
+    rect metal5 [expr {$riser - 0.1}] [expr {$y - 0.1}] [expr {$riser + 0.1}] [expr {$top - 0.3}]
+}
+
+# Run vcb along the CB bases, dummies included, and out under the bleed sink to the left edge
+# The CB row sits 2.8 um above the height the contract pins were drawn for, so
+# vcb and cmfb_ctl drop to their pins at the cell edges.
+rect metal1 -69.5 [expr {$y_cb - 1.26}] 41.05 [expr {$y_cb - 1.02}]
+vias 1 2 -69.4 [expr {$y_cb - 1.24}] -68.2 [expr {$y_cb - 1.04}]
+rect metal3 -69.45 [expr {$y_side_pins - 1.64}] -68.15 [expr {$y_cb - 1.0}]
+
+# Tie the CB row ends to the bleed ground
+twin_tie -41.9 [expr {$y_cb - 0.39}]
+twin metal1 -41.76 [expr {$y_cb - 0.3}] -41.26 [expr {$y_bleed + 6.2}]
+
+# Bleed sinks beyond the CB row ends
+# Odd strips are drains on xp or xn, even strips sources on gnd, and the gate bar
+# lies below. Every strip takes Via1 along its length onto a 0.9 um metal2 strip,
+# because a strip carries up to 0.9 mA.
+twin_place core_bleed $x_bleed $y_bleed
+for {set strip 0} {$strip <= 8} {incr strip} {
+    set x [expr {$x_bleed + 0.15 + 1.38 * $strip}]
+    twin_vias 1 1 [expr {$x - 0.1}] [expr {$y_bleed + 0.2}] [expr {$x + 0.1}] [expr {$y_bleed + 3.3}]
+    if {$strip % 2} {
+        foreach {kind center} [list A $x B [expr {-$x}]] {
+            set bus_mid [middle $x_bus $kind]
+            rect metal2 [expr {$center - 0.45}] [low $x_bus $kind] [expr {$center + 0.45}] [expr {$y_bleed + 3.35}]
+            vias 2 3 [expr {$center - 0.31}] [expr {$bus_mid - 0.515}] [expr {$center + 0.31}] [expr {$bus_mid + 0.515}]
+        }
+    } else {
+        twin metal2 [expr {$x - 0.45}] [expr {$y_bleed + 0.15}] [expr {$x + 0.45}] [expr {$y_bleed + 4.0}]
+    }
+}
+
+# Gang the bleed gates and join them to cmfb_ctl
+# The run between the two sinks goes on metal5 below the x buses, to keep it
+# away from the collectors.
+twin poly [expr {$x_bleed + 0.34}] [expr {$y_bleed - 0.6}] [expr {$x_bleed + 11.0}] [expr {$y_bleed - 0.18}]
+twin polycont [expr {$x_bleed + 0.34}] [expr {$y_bleed - 0.6}] [expr {$x_bleed + 11.0}] [expr {$y_bleed - 0.3}]
+twin metal1 [expr {$x_bleed - 1.3}] [expr {$y_bleed - 0.6}] [expr {$x_bleed + 11.0}] [expr {$y_bleed - 0.3}]
+twin_vias 1 3 [expr {$x_bleed - 1.2}] [expr {$y_bleed - 0.55}] [expr {$x_bleed - 0.4}] [expr {$y_bleed - 0.35}]
+set y_cmfb [expr {$y_ce2 + 0.8}]
+twin metal4 [expr {$x_bleed - 1.3}] $y_cmfb [expr {$x_bleed - 0.3}] [expr {$y_bleed + 0.9}]
+twin metal4 [expr {$x_bleed - 1.3}] $y_cmfb -55.2 [expr {$y_cmfb + 0.4}]
+twin_vias 4 4 -55.8 [expr {$y_cmfb + 0.1}] -55.18 [expr {$y_cmfb + 0.3}]
+rect metal5 -55.8 $y_cmfb 55.8 [expr {$y_cmfb + 0.4}]
+rect metal4 [expr {-$x_bleed + 0.3}] [expr {$y_bleed + 0.5}] 70 [expr {$y_bleed + 0.9}]
+rect metal4 68.8 [expr {$y_side_pins + 0.18}] 70 [expr {$y_bleed + 0.9}]
+
+# Collect the bleed sources on a ground plate over the sink and take it to the spine
+# The plate is stacked up to metal5 over its whole area, which alone keeps the
+# 3.5 mA of a sink under 1 mA/um on its way to the spine.
+twin_tie [expr {$x_bleed - 1.7}] [expr {$y_bleed + 1.5}]
+twin metal1 [expr {$x_bleed - 1.56}] [expr {$y_bleed + 1.59}] [expr {$x_bleed - 1.06}] [expr {$y_bleed + 3.9}]
+twin metal1 -61.0 [expr {$y_bleed + 3.9}] -41.26 [expr {$y_bleed + 6.2}]
+foreach layer {metal2 metal3 metal4} {
+    twin $layer -61.0 [expr {$y_bleed + 3.9}] -46.0 [expr {$y_bleed + 8.0}]
+}
+twin metal5 -65.0 [expr {$y_bleed + 3.9}] -46.0 [expr {$y_bleed + 8.0}]
+twin_vias 1 1 -60.9 [expr {$y_bleed + 4.0}] -46.1 [expr {$y_bleed + 6.1}]
+twin_vias 2 4 -60.9 [expr {$y_bleed + 4.0}] -46.1 [expr {$y_bleed + 7.9}]
+
+# Ra stacks, four stripes between dummies on each side
+# A stripe's lower bar is sp (sn) and its upper bar mp (mn), so the sp plates
+# reach the outer spine and the mp plates the inner one.
+for {set stripe 0} {$stripe < 6} {incr stripe} {
+    set y [expr {$y_ra + $pitch_ra * $stripe}]
+    twin_place core_ra -53.0 $y
+    if {$stripe == 0 || $stripe == 5} {
+        twin metal1 -53.6 [expr {$y - 0.43}] -53.3 [expr {$y + 2.43}]
+        foreach bar [list [expr {$y - 0.43}] [expr {$y + 2.13}]] {
+            twin metal1 -53.6 $bar -52.9 [expr {$bar + 0.3}]
+        }
+        continue
+    }
+    twin_vias 1 1 -52.88 [expr {$y - 0.38}] -39.4 [expr {$y - 0.18}]
+    twin metal2 -55.0 [expr {$y - 0.45}] -38.6 [expr {$y + 0.6}]
+    twin_vias 1 1 -52.88 [expr {$y + 2.18}] -39.4 [expr {$y + 2.38}]
+    twin metal2 -52.9 [expr {$y + 1.4}] -35.2 [expr {$y + 2.45}]
+}
+set ra_top [expr {$y_ra + 5 * $pitch_ra}]
+set ra_last [expr {$y_ra + 4 * $pitch_ra}]
+
+# Ground the Ra dummies, the top one into the bus and the bottom one into the spine
+twin metal1 -52.98 [expr {$ra_top + 2.13}] -39.3 $y_bus
+twin metal1 -60.6 [expr {$y_ra + 1.89}] -53.3 [expr {$y_ra + 2.43}]
+twin_vias 1 4 -60.5 [expr {$y_ra + 1.99}] -57.6 [expr {$y_ra + 2.33}]
+
+# Run the sp and sn spines up to their buses
+twin metal2 -55.0 [expr {$y_ra + $pitch_ra - 0.45}] -53.4 [expr {$ra_last + 0.6}]
+twin_vias 2 3 -54.92 [expr {$ra_last - 0.43}] -53.48 [expr {$ra_last + 0.6}]
+foreach {kind x} {A -54.2 B 54.2} {
+    set bus_mid [middle $s_bus $kind]
+    rect metal4 [expr {$x - 0.8}] [expr {$ra_last - 0.48}] [expr {$x + 0.8}] [high $s_bus $kind]
+    via via3 metal3 metal4 [expr {$x - 0.72}] [expr {$bus_mid - 0.515}] [expr {$x + 0.72}] [expr {$bus_mid + 0.515}]
+}
+
+# Switch on the axis, drains on mp below and sources on mn above
+place core_switch -33.35 $y_switch
+for {set strip 0} {$strip <= 80} {incr strip} {
+    set x [expr {-33.2 + 0.83 * $strip}]
+    via via1 metal1 metal2 [expr {$x - 0.1}] [expr {$y_switch + 0.1}] [expr {$x + 0.1}] [expr {$y_switch + 4.9}]
+    if {$strip % 2} {
+        rect metal2 [expr {$x - 0.105}] [expr {$y_switch - 2.4}] [expr {$x + 0.105}] [expr {$y_switch + 4.95}]
+    } else {
+        rect metal2 [expr {$x - 0.105}] [expr {$y_switch + 0.05}] [expr {$x + 0.105}] [expr {$y_switch + 7.6}]
+    }
+}
+rect metal2 -36.8 [expr {$y_switch - 2.4}] 33.5 [expr {$y_switch - 0.8}]
+rect metal2 -33.4 [expr {$y_switch + 6.0}] 36.8 [expr {$y_switch + 7.6}]
+twin metal2 -36.8 [expr {$y_switch - 2.4}] -35.2 [expr {$y_rb + 3.5}]
+
+# Gang the switch gates and bring gain_high in from the left edge
+rect poly -33.01 [expr {$y_switch + 5.18}] 33.01 [expr {$y_switch + 5.6}]
+rect polycont -33.01 [expr {$y_switch + 5.3}] 33.01 [expr {$y_switch + 5.6}]
+vias 1 2 -32.8 [expr {$y_switch + 5.35}] -31.94 [expr {$y_switch + 5.55}]
+rect metal3 -70 [expr {$y_switch + 4.95}] -31.85 [expr {$y_switch + 5.95}]
+
+# Place Rb on the axis between mn below and mp above
+place core_rb -4.095 $y_rb
+via via1 metal1 metal2 -4.0 [expr {$y_rb - 0.38}] 4.0 [expr {$y_rb - 0.18}]
+rect metal2 -4.05 [expr {$y_switch + 6.0}] 4.05 [expr {$y_rb - 0.13}]
+vias 1 2 -4.0 [expr {$y_rb + 2.18}] 4.0 [expr {$y_rb + 2.38}]
+rect metal3 -36.8 [expr {$y_rb + 1.9}] 4.05 [expr {$y_rb + 3.5}]
+via via2 metal2 metal3 -36.72 [expr {$y_rb + 2.2}] -35.28 [expr {$y_rb + 3.23}]
+
+# Tie the substrate beside the switch into the ground bus
+twin_tie -35.3 [expr {$y_switch + 2.1}]
+twin metal1 -35.16 [expr {$y_switch + 2.19}] -34.66 $y_bus
+
+# Ground bus under the sink resistors, joined to the spines at both sides
+foreach layer {metal1 metal2 metal3} {
+    rect $layer -65 $y_bus 65 [expr {$y_sink_r - 0.13}]
+}
+twin metal4 -65 $y_bus -57 [expr {$y_sink_r - 0.13}]
+foreach y [list [expr {$y_bus + 0.1}] [expr {$y_bus + 1.3}] [expr {$y_bus + 2.5}]] {
+    vias 1 2 -64.9 $y 64.9 [expr {$y + 0.6}]
+    twin_vias 3 4 -64.9 $y -57.1 [expr {$y + 0.6}]
+}
+
+# Run the ground spines on metal5 from the contract pins up to the bleed plates, with a pad at each side
+twin metal5 -65 3 -57 [expr {$y_bleed + 6.2}]
+twin metal5 -70 8 -57 [expr {$y_sink_r - 0.13}]
+
+# Feed the load units from a vcc band on TopMetal1 along the top edge
+# The band carries up to 6 mA a side to the units outside the pad, and the pad
+# reaches it through 21 TopVia1 cuts, its own and those of the four units under it.
+rect metal6 -32.4 [expr {$y_unit + 5.36}] 32.4 $top
+rect metal5 -10.0 [expr {$top - 1.04}] 10.0 $top
+foreach x {-5.8 0.0 5.8} {
+    rect via5 [expr {$x - 1.15}] [expr {$top - 0.94}] [expr {$x + 1.15}] [expr {$top - 0.32}]
+}
+
+# Short the dummy load units and ground them from the CB row ties
+twin metal1 -41.76 [expr {$y_bleed + 6.2}] -41.26 [expr {$y_unit + 5.93}]
+foreach bar [list [expr {$y_unit - 0.43}] [expr {$y_unit + 5.63}]] {
+    twin metal1 -41.76 $bar -38.4 [expr {$bar + 0.3}]
+}
+
+# Lead e2p and e2n from the contract pins to their lower tracks
+twin metal5 -21 0 -19 4
+twin metal5 -24.0 3 -19 4
+foreach {kind sign} {A -1 B 1} {
+    set track [middle $e2_low $kind]
+    set x [expr {23.5 * $sign}]
+    rect metal5 [expr {$x - 0.5}] 3 [expr {$x + 0.5}] [expr {$track + 0.3}]
+    vias 3 4 [expr {$x - 0.31}] [expr {$track - 0.1}] [expr {$x + 0.31}] [expr {$track + 0.1}]
+}
+
+# Carry vcc from its contract pin to the band on TopMetal1
+# The contract strap is only 2 um wide, so the top level feeds vcc through the top pad.
+# Between the two middle collectors the spine drops to a 0.5 um metal3 line, good
+# for 0.5 mA of the small difference it carries, to keep it off cn and cp.
+rect metal5 -1 0 1 4
+rect metal6 -1 0.5 1 [expr {$y_cb + 0.65}]
+vias 3 4 -0.31 [expr {$y_cb - 0.31}] 0.31 [expr {$y_cb + 0.31}]
+rect metal5 -0.41 [expr {$y_cb - 0.41}] 0.41 [expr {$y_cb + 0.41}]
+rect via5 -0.31 [expr {$y_cb - 0.31}] 0.31 [expr {$y_cb + 0.31}]
+rect metal3 -0.25 [expr {$y_cb - 0.31}] 0.25 [expr {$y_unit + 2.92}]
+vias 3 4 -0.31 [expr {$y_unit + 2.3}] 0.31 [expr {$y_unit + 2.92}]
+rect metal5 -0.41 [expr {$y_unit + 2.2}] 0.41 [expr {$y_unit + 3.02}]
+rect via5 -0.31 [expr {$y_unit + 2.3}] 0.31 [expr {$y_unit + 2.92}]
+rect metal6 -1 [expr {$y_unit + 1.98}] 1 [expr {$y_unit + 5.36}]
+rect via5 -0.36 0.9 0.36 3.2
+
+# Label the contract pins and the pads
+pin e2p metal5 -21 0 -19 3
+pin e2n metal5 19 0 21 3
+pin vcc metal5 -1 0 1 3
+pin gnd metal5 -61 0 -59 3
+pin gnd metal5 59 0 61 3
+pin cn metal5 -34.6 [expr {$top - 0.6}] -34.0 $top
+pin cp metal5 34.0 [expr {$top - 0.6}] 34.6 $top
+pin vcc metal5 -10.0 [expr {$top - 1.04}] 10.0 $top
+pin bias_ce metal3 -70 [expr {$y_sink - 1.64}] -68.8 [expr {$y_sink - 0.64}]
+pin gain_high metal3 -70 [expr {$y_switch + 4.95}] -68.8 [expr {$y_switch + 5.95}]
+pin vcb metal3 -70 [expr {$y_side_pins - 1.64}] -68.8 [expr {$y_side_pins - 0.64}]
+pin gnd metal5 -70 8 -68.8 [expr {$y_sink_r - 0.13}]
+pin gnd metal5 68.8 8 70 [expr {$y_sink_r - 0.13}]
+pin cmfb_ctl metal4 68.8 [expr {$y_side_pins + 0.18}] 70 [expr {$y_side_pins + 1.38}]
+
+# Write the layout
+select top cell
+expand
+gds write $root/build/layout/core_cascode.gds
+puts "wrote $root/build/layout/core_cascode.gds"
+quit -noprompt

@@ -1,6 +1,6 @@
 # elmtaper
 
-elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2. It takes the DC-coupled output of a mixer whose loads sit at the supply, amplifies it by 16 dB (high range) or 8 dB (low range, selected by the `gain_high` pin), and drives the two samplers of a time-interleaved ADC at a common mode of 1.65 V. A tapered emitter-follower ladder (15 units, then 12 units a side, at equal current density) moves the signal down from the supply and drives a degenerated npn13G2 cascode. There are no damping resistors and no inductors. The design contains no logic, so the specification's logic bench, reset test, OpenROAD flow and logic fault do not apply.
+elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2. It takes the DC-coupled output of a mixer whose loads sit at the supply, amplifies it by 16 dB (high range) or 8 dB (low range, selected by the `gain_high` pin), and drives the two samplers of a time-interleaved ADC at a common mode of 1.65 V. A tapered emitter-follower ladder (15 units, then 12 units a side, at equal current density) moves the signal down from the supply and drives a degenerated npn13G2 cascode. The ladder and cascode core is drawn in Magic and simulated extracted. There are no damping resistors and no inductors. The design contains no logic, so the specification's logic bench, reset test, OpenROAD flow and logic fault do not apply.
 
 ```
  inp, inn (DC at vcc)
@@ -8,18 +8,18 @@ elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2. It takes
  input_termination   50 ohm rppd from each input to vcc
     |
  core   EF1 pair (15 units) -> EF2 pair (12 units, collectors on rail)
-        -> CE pair (8 units, split npn sinks, Ra + Rb between the emitters,
-           sg13_hv switch across Rb on gain_high)
+        -> CE pair (16 units, split npn sinks, Ra + Rb between the emitters,
+           400 um sg13_hv switch across Rb on gain_high)
         -> CB pair (6 units, bases on vcb) -> 150 ohm loads to vcc
         bleed sinks at the CB emitters on cmfb_ctl
     |  cp, cn
- output_buffer   EF pair (6 units, collectors on rail)
+ output_buffer   EF pair (3 units at 5 mA, collectors on rail)
     |
  outp, outn -> ADC samplers (100 fF cap_cmim, 500 ohm rsil to vcm)
 
  cmfb        20 kohm sense resistors, NMOS pair against vcm, drives cmfb_ctl
  bias        iref -> bias_f (follower and buffer sinks), Widlar PTAT -> bias_ce,
-             vcb = 0.75 vcc from a divider
+             vcb = 0.757 vcc from a divider
  diode_rail  12 diode-connected npn13G2 units from vcc to rail
 ```
 
@@ -55,11 +55,22 @@ The specification asks for gain, bandwidth and return loss on the extracted core
 You need the tools listed below on the machine. Two commands do the rest:
 
 ```
-make        # netlist the schematics, run every bench at typical, print the results
-make test   # measurement tests, then signoff run on every configuration in signoff/
+make        # netlist the schematics, build the model, run every bench at typical, print the results
+make test   # draw the core, run the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make density` runs the one-unit density study (see `doc/notes/density.md`). It is not part of CI.
+Further targets, none of them part of CI:
+
+| Target | Does |
+|---|---|
+| `make layout` | draws the core (`build/layout/core.gds`) from the Tcl scripts in `layout/` |
+| `make picture` | renders the drawn core to `doc/img/core_layout.png` |
+| `make crossings` | runs each block's shortest bench at the crossing corners (`doc/notes/crossings.md`) |
+| `make offset-contributions` | the offset of each device group at slow_cold (`doc/notes/offset-yield.md`) |
+| `make tail-study` | the thermal tail of the step by group (`doc/notes/step-tail.md`) |
+| `make noise-contributions` | the noise of each device group at typical (`doc/notes/noise.md`) |
+| `make density` | the one-unit density study (`doc/notes/density.md`) |
+| `make datasheet` | draws the typical curves with gnuplot and copies the last signoff run's figures into `doc/datasheet.md` |
 
 ## Pins
 
@@ -79,19 +90,22 @@ make test   # measurement tests, then signoff run on every configuration in sign
 | `signoff` | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 | every bench, with one thread a run |
 | xschem 3.4.7 | netlists of the leaf schematics (`scripts/netlist.tcl`) |
+| Magic 8.3 and Netgen 1.5 | the core layout, and the extraction and LVS that signoff runs |
+| KLayout 0.30 | the kit's PCells (`layout/pcells.py`), the DRC that signoff runs, and the layout picture |
 | tclsh 8.6, GNU make | scripts and targets |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and symbols |
 
-`.ci/run` installs tcl, make and coreutils from Debian, and Debian's ngspice and xschem where the machine has none of its own. Debian serves ngspice 44.2 and xschem 3.4.4, the nearest versions to the ones above.
+`.ci/run` installs tcl, make and coreutils from Debian, and Debian's ngspice, xschem and KLayout where the machine has none of its own. Debian serves ngspice 44.2 and xschem 3.4.4, the nearest versions to the ones above. Debian serves no Magic and no LVS Netgen, so `.ci/run` stops with a message where the machine lacks them.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | the six leaf cells as xschem schematics and symbols |
+| `layout/` | the Magic scripts of the drawn core, its PCell script and the picture script |
 | `netlist/` | the hand-written top level `elmtaper` |
 | `benches/` | ngspice testbenches, their shared fixture and measurement includes |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `studies/density/` | the one-unit density study |
-| `tests/` | measurement tests and their cases |
+| `studies/` | the density, crossing, offset, tail and noise studies |
+| `tests/` | measurement tests, their cases and the planted faults |
 | `doc/` | the design review table and design notes |

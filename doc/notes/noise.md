@@ -33,35 +33,35 @@ The last argument of `noise` (points per summary) makes ngspice keep every noise
 
 | Group | Instances | Input-referred (nV/√Hz) | Share (%) | Least instance (V²/Hz) |
 |---|---:|---:|---:|---:|
-| source | 2 | 1.266 | 11.93 | 8.0e-18 |
-| input termination | 2 | 1.288 | 12.35 | 8.3e-18 |
-| EF1 | 32 | 1.325 | 13.08 | 5.4e-19 |
-| EF2 | 26 | 1.474 | 16.19 | 7.8e-19 |
-| CE | 16 | 1.786 | 23.74 | 2.0e-18 |
-| CE sinks | 32 | 0.821 | 5.02 | 2.1e-19 |
-| Ra/Rb | 3 | 1.074 | 8.59 | 2.8e-19 |
-| gain switch | 1 | 0.592 | 2.61 | 3.5e-18 |
-| CB | 12 | 0.139 | 0.14 | 1.6e-20 |
-| loads | 2 | 0.677 | 3.41 | 2.3e-18 |
-| bleed sinks | 2 | 0.531 | 2.10 | 1.4e-18 |
-| buffer | 14 | 0.334 | 0.83 | 3.6e-20 |
-| others | 51 | 0.033 | 0.01 | 6.6e-35 |
+| source | 2 | 1.266 | 12.96 | 8.3e-18 |
+| input termination | 2 | 1.288 | 13.42 | 8.6e-18 |
+| EF1 | 32 | 1.325 | 14.22 | 5.6e-19 |
+| EF2 | 26 | 1.474 | 17.59 | 8.0e-19 |
+| CE | 32 | 1.370 | 15.20 | 6.1e-19 |
+| CE sinks | 32 | 0.796 | 5.13 | 1.7e-19 |
+| Ra/Rb | 9 | 1.212 | 11.88 | 1.8e-19 |
+| gain switch | 1 | 0.524 | 2.22 | 2.8e-18 |
+| CB | 12 | 0.160 | 0.21 | 2.2e-20 |
+| loads | 2 | 0.659 | 3.52 | 2.2e-18 |
+| bleed sinks | 2 | 0.516 | 2.16 | 1.4e-18 |
+| buffer | 8 | 0.427 | 1.48 | 7.7e-20 |
+| others | 51 | 0.044 | 0.02 | 5.5e-35 |
 
-The followers and the CE count their npn13G2 units with the NMOS sink of each follower. The CE sinks hold their npn13G2 units and rppd emitter resistors. The others are the bias, cmfb and diode_rail cells and the fixture's samplers and range resistor.
+The followers count their npn13G2 units with the NMOS sink of each follower. The CE sinks hold their npn13G2 units and rppd emitter resistors. The others are the bias, cmfb and diode_rail cells and the fixture's samplers and range resistor.
 
 By kind of device:
 
 | Kind | Instances | Share (%) |
 |---|---:|---:|
-| npn13G2 | 132 | 54.37 |
-| rppd | 30 | 26.80 |
-| plain resistors (source, range) | 3 | 11.93 |
-| sg13_hv_nmos | 15 | 6.90 |
-| rsil | 2 | 0.01 |
+| npn13G2 | 142 | 48.37 |
+| rppd | 36 | 31.83 |
+| plain resistors (source, range) | 3 | 12.96 |
+| sg13_hv_nmos | 15 | 6.82 |
+| rsil | 2 | 0.02 |
 | sg13_hv_pmos, cap_cmim | 13 | 0.00 |
 
-The total input-referred noise is 3.665 nV/√Hz and the output noise 11.587 nV/√Hz, which gives 9.235 dB with the source at 290 K, the bench's figure. None of the 3231 generators is negative.
+The total input-referred noise is 3.515 nV/√Hz and the output noise 11.293 nV/√Hz, which gives 8.87 dB with the source at 290 K, the bench's figure at typical. None of the 3473 generators is negative.
 
-The rppd resistors make noise in ngspice (the r3_cmc model), and they are the second largest kind after the npn13G2 units. The fully-on sg13_hv_nmos gain switch makes 3.5e-18 V²/Hz at the output in the high range, a positive 2.6 % of the total, so the switch does not show the negative thermal noise that a thick-oxide switch gave on another kit. The largest single group is the CE pair, followed by EF2, EF1 and the input termination. The termination alone sets a floor of about 3 dB, because it adds almost exactly the source's own noise (12.35 % against 11.93 %).
+The rppd resistors make noise in ngspice (the r3_cmc model), and they are the second largest kind after the npn13G2 units. The fully-on sg13_hv_nmos gain switch makes 2.8e-18 V²/Hz at the output in the high range, a positive 2.2 % of the total, so the switch does not show the negative thermal noise that a thick-oxide switch gave on another kit. The largest single group is EF2, followed by the CE pair, EF1 and the input termination. With sixteen CE units a side sharing the base resistance, the CE pair's share fell from 23.7 % in the first circuit to 15.2 %. The termination alone sets a floor of about 3 dB, because it adds almost exactly the source's own noise (13.42 % against 12.96 %).
 
-Every figure in this note is a schematic figure with estimated wire loads, made on the schematics of commit dc48d08. The figures move when the sizes change, and again when the core is drawn and extracted, so rerun the commands above after either.
+The contribution list is a schematic figure with estimated wire loads, made on the present schematics. It moves when the sizes change, and again when the core is drawn and extracted, so rerun the command above after either.

@@ -1,0 +1,82 @@
+# Core layout
+
+The ladder and cascode core is drawn in Magic by three short Tcl scripts behind `make layout`:
+
+| Script | Cell | Contents |
+|---|---|---|
+| `layout/pcells.py` | | the kit's KLayout PCells of the core (nmosHV sinks, bleed sinks and switch, rppd Ra, Rb, sink resistors and loads), written as GDS under `build/layout/pcells` |
+| `layout/core_ladder.tcl` | `core_ladder` | EF1 and EF2 with their sinks, 140 x 43 um |
+| `layout/core_cascode.tcl` | `core_cascode` | CE, CE sinks, Ra, Rb and the switch, CB, bleed sinks and loads |
+| `layout/core.tcl` | `core` | both halves, the straps across the 4 um gap between them, and the ports |
+
+The npn13G2 units and ptap1 ties are the kit's cells from `sg13g2_pr.gds`, read after `gds readonly true`. Every unit sits at a pitch of 5.8 x 6.21 um, where neighbours share their p+ rings. `make picture` renders `doc/img/core_layout.png` from the GDS with the kit's layer colours.
+
+![core layout](../img/core_layout.png)
+
+## Matching
+
+The p and n halves mirror each other about the vertical axis, the p side on the left.
+
+- EF1 is a row of 16 and a row of 14 units, EF2 two rows of 12, the CE two rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order (ABBA, the next row BAAB) with a dummy unit at each end. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
+- With 15 EF1 units a side over rows of 16 and 14, the two EF1 centroids sit 0.19 um to either side of the axis. Every other pair is balanced exactly.
+- An ABBA row maps A onto A when it is mirrored, so the two sides' base and emitter tracks in a shared row lie at two heights. Alternate rows swap the heights, so both sides run the same lengths.
+- The load stripes, the Ra stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
+- The switch and Rb sit on the axis between mp and mn.
+
+## Ports
+
+The ports vcc, gnd and rail each come out in more than one piece, and the level above joins them (`joined` in both configurations). vcc enters at the ladder's two side pads (9 mA each) and at the cascode's top strap (18 mA). gnd leaves at the ladder's bottom strap (32 mA) and at the cascode's two side pads (9 mA each). rail enters at the ladder's two side pads (7.2 mA each). The 2 um straps across the gap carry only signal and the small difference between the pieces.
+
+## Current density
+
+The kit's process specification gives the current-density limits for 11 years at 105 C. For 125 C every limit is halved: Metal1 0.5 mA/um, Metal2 to Metal5 1 mA/um, TopMetal1 7.5 mA/um, 0.15 mA a contact, 0.2 mA a Via1 to Via4 cut and 0.7 mA a TopVia1 cut. Every wire that carries DC in the core meets those figures at its worst point. The currents are those at 125 C.
+
+### Ladder
+
+| Net | Wire | Layer | Width or cuts | Worst current | Share of the limit |
+|---|---|---|---|---|---|
+| vcc | side pad | Metal5 | 16.2 um | 9.0 mA | 56 % |
+| vcc | plane, holes subtracted | Metal5 | 15.0 um | 9.0 mA | 60 % |
+| vcc, rail | collector bar, one a unit | Metal1 | 1.39 um | 0.3 mA | 43 % |
+| vcc, rail | collector via stack | Via1 to Via4 | 4 cuts | 0.3 mA | 38 % |
+| rail | side pad | Metal5 | 16.9 um | 7.2 mA | 43 % |
+| rail | plane, holes subtracted | Metal5 | 14.4 um | 7.2 mA | 50 % |
+| e1, e2 | unit emitter stack | Via2 to Via4, TopVia1 | 8 and 2 cuts | 0.6 mA | 38 %, 43 % |
+| e1, e2 | emitter riser | Metal4 | 1.0 um | 0.6 mA | 60 % |
+| e1 | emitter band, vertical | TopMetal1 | 1.96 um | 9.0 mA | 61 % |
+| e2 | emitter band, vertical | TopMetal1 | 1.96 um | 7.2 mA | 49 % |
+| e1, e2 | drain stack of a sink finger | Via1 to Via4, TopVia1 | 10 and 5 cuts | 0.9 mA | 45 %, 26 % |
+| gnd | source strip at the sheet | Metal2 and Metal3 | 0.63 um each | 0.9 mA | 71 % |
+| gnd | bottom sheet | Metal2 to Metal5, TopMetal1 | 3.2 um, 1.64 um | 16.2 mA a side | 78 %, 51 % |
+
+### Cascode
+
+| Net | Wire | Layer | Width or cuts | Worst current | Share of the limit |
+|---|---|---|---|---|---|
+| vcc | top strap and pad | Metal5 | 36 um edge | 18 mA | 50 % |
+| vcc | band over the load stripes | TopMetal1 | 1.64 um | 6 mA a side | 49 % |
+| vcc | pad to band | TopVia1 | 21 cuts | 12 mA | 82 % |
+| vcc | top of each load stripe | Via1 to Via4, TopVia1 | 8 and 3 cuts | 1.5 mA | 94 %, 71 % |
+| cn, cp | CB collector plate | Metal1 | 3.0 um | 1.5 mA | 100 % |
+| cn, cp | CB collector vias | Via1 | 8 cuts | 1.5 mA | 94 % |
+| cn, cp | strip up to its load stripe | Metal2 | 1.5 um | 1.5 mA | 100 % |
+| xp, xn | buses | Metal3 and Metal4 | 2.6 um each | 4.5 mA | 87 % |
+| xp, xn | CB emitter strap | Metal2 | 1.6 um | 1.5 mA | 94 % |
+| xp, xn | bleed drain strips | Metal2 | 0.9 um | 0.875 mA | 97 % |
+| sp, sn | bus | Metal3 | 2.4 um | 1.84 mA | 77 % |
+| sp, sn | CE emitter straps | Metal4 | 0.7 um | 0.34 mA | 49 % |
+| sp, sn | sink collector | Metal2 stub | 0.9 um | 0.69 mA | 77 % |
+| tp, tn | sink emitter to its resistor | Metal2 | 1.4 um | 0.69 mA | 49 % |
+| mp, mn | Ra spines, switch buses | Metal2 and Metal4 | 1.6 um | 1.5 mA on a step | 94 % |
+| gnd | bus under the sink resistors, a side | Metal2 and Metal3 | 3.97 um each | 5.5 mA | 69 % |
+| gnd | bleed ground plate | Metal5 with Metal2 to Metal4 | 4.1 um | 3.5 mA | 85 % |
+| gnd | spines | Metal5 | 8 um | 3.5 mA | 44 % |
+| gnd | side pads | Metal5 | 18.5 um | 9 mA | 49 % |
+
+Each side's load is six rppd stripes of 1.665 x 5.5 um in parallel, one straight above each CB unit, so that no collector current runs along the row. A 0.2 um line joins the six collectors of a side and carries only the difference between them. This keeps the wiring on cn and cp at 12 fF each, with 0.9 fF between them. A first drawing with one load a side and wide Metal3 and Metal4 collector buses had 39 fF on each, 20 fF of it between cn and cp, and the extracted high-range bandwidth fell to 10.3 GHz at slow_hot (18.4 GHz now).
+
+The contact bar at each end of a load stripe carries up to 1.5 mA, 0.92 mA per um of bar. Each CB unit carries up to 1.5 mA through the kit cell's own emitter Via1 (8 cuts, 0.19 mA a cut) and collector contact bar, which is at the limit.
+
+## Checks
+
+`signoff run signoff/elmtaper_core.toml` checks the drawn core alone: zero DRC errors in the kit's deck, an LVS match against `build/xschem/core.spice`, and the high-range bandwidth with the core extracted (capacitance only) and the other blocks as schematics. `signoff/elmtaper.toml` simulates the extracted core in every row. The layout fault `ef1_unit_on_wrong_side` types one EF1 unit as the other side and is caught by LVS.
