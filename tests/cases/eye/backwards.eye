@@ -1,0 +1,3 @@
+# A waveform whose time steps back
+waveform backwards.txt
+expect failure eye: time runs backwards at line 3 of *

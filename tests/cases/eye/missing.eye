@@ -1,0 +1,3 @@
+# No waveform file at all
+waveform absent.txt
+expect failure eye: no waveform*
