@@ -92,10 +92,12 @@ Further targets, none of them part of CI:
 | xschem 3.4.7 | netlists of the leaf schematics (`scripts/netlist.tcl`) |
 | Magic 8.3 and Netgen 1.5 | the core layout, and the extraction and LVS that signoff runs |
 | KLayout 0.30 | the kit's PCells (`layout/pcells.py`), the DRC that signoff runs, and the layout picture |
+| OpenVAF | compiles the Verilog-A model (`make model`) |
+| gnuplot (Debian's `gnuplot-nox`) | the datasheet curves and eye diagrams, outside CI |
 | tclsh 8.6, GNU make | scripts and targets |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and symbols |
 
-`.ci/run` installs tcl, make and coreutils from Debian, and Debian's ngspice, xschem and KLayout where the machine has none of its own. Debian serves ngspice 44.2 and xschem 3.4.4, the nearest versions to the ones above. Debian serves no Magic and no LVS Netgen, so `.ci/run` stops with a message where the machine lacks them.
+`.ci/run` installs tcl, make and coreutils from Debian, and Debian's ngspice, xschem and KLayout where the machine has none of its own. Debian serves ngspice 44.2 and xschem 3.4.4, the nearest versions to the ones above. Debian serves no Magic, no LVS Netgen and no OpenVAF, so `.ci/run` stops with a message where the machine lacks them.
 
 ## Layout of the repository
 

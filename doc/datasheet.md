@@ -1,0 +1,150 @@
+# elmtaper datasheet
+
+elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2 for the path between the mixer and the time-interleaved ADC of a direct-conversion receiver. Its inputs take the mixer's output DC-coupled at the supply, and its outputs drive the two ADC samplers at a common mode of 1.65 V. The gain is 16 dB in the high range and 8 dB in the low range, selected by the `gain_high` pin. A tapered emitter-follower ladder moves the signal down from the supply into a degenerated npn13G2 cascode, and an emitter-follower buffer drives the samplers. The circuit contains no inductors, no damping resistors and no logic.
+
+## Features
+
+- Two gain ranges, switched by a supply-level pin through an sg13_hv switch across part of the CE degeneration
+- DC-coupled inputs at vcc with an on-chip 100 ohm differential termination
+- Output common mode held at the ADC's vcm by an on-chip common-mode loop
+- Single supply of 3.3 to 3.6 V and one 100 uA reference current
+- Ladder and cascode core drawn in Magic and characterised extracted
+- Verilog-A model of both ranges, fitted to the transistors at each corner
+
+## Block diagram
+
+```
+ inp, inn (DC at vcc)
+    |
+ input_termination   50 ohm rppd from each input to vcc
+    |
+ core   EF1 pair (15 units) -> EF2 pair (12 units, collectors on rail)
+        -> CE pair (16 units, split npn sinks, Ra + Rb between the emitters,
+           400 um sg13_hv switch across Rb on gain_high)
+        -> CB pair (6 units, bases on vcb) -> 150 ohm loads to vcc
+        bleed sinks at the CB emitters on cmfb_ctl
+    |  cp, cn
+ output_buffer   EF pair (3 units at 5 mA, collectors on rail)
+    |
+ outp, outn -> ADC samplers (100 fF cap_cmim, 500 ohm rsil to vcm)
+
+ cmfb        20 kohm sense resistors, NMOS pair against vcm, drives cmfb_ctl
+ bias        iref -> bias_f (follower and buffer sinks), Widlar PTAT -> bias_ce,
+             vcb = 0.757 vcc from a divider
+ diode_rail  12 diode-connected npn13G2 units from vcc to rail
+```
+
+## Pins
+
+| Pin | Use |
+|---|---|
+| vcc, gnd | supply, 3.3 to 3.6 V, 3.45 V nominal |
+| inp, inn | inputs, DC-coupled at vcc, 100 ohm differential termination |
+| outp, outn | outputs to the ADC samplers, common mode 1.65 V |
+| gain_high | range select at supply level: vcc gives 16 dB, gnd gives 8 dB |
+| vcm | the ADC's 1.65 V common-mode reference, a gate input |
+| iref | 100 uA reference current into the chip. It must be present before vcc rises, because every sink is biased from it |
+
+## Operating conditions
+
+Every figure of this datasheet was simulated under the conditions below, and you must keep to them. The collector-emitter voltage of every npn13G2 must stay at or under 1.5 V, and the testbenches show that limit held only inside these conditions, with iref applied before vcc.
+
+| Condition | Value |
+|---|---|
+| Supply vcc | 3.3 to 3.6 V, 3.45 V nominal |
+| Temperature | -40 to 125 C |
+| Reference current iref | 100 uA into the pin, applied before vcc rises |
+| Common-mode reference vcm | 1.65 V |
+| Range select gain_high | vcc or gnd, driven through 1 kohm in the testbenches |
+| Source | 50 ohm from each input, DC at vcc, 15 ps edges |
+| Load on each output | the ADC sampler: 100 fF cap_cmim to gnd and 500 ohm rsil to vcm |
+| Collector-emitter voltage of any npn13G2 | at most 1.5 V, idle, through the step and through the supply ramp |
+
+The five corners combine the kit's process, resistor, capacitor and HBT corners with the supply and temperature extremes.
+
+| Corner | MOS | Resistors, capacitors, HBT | vcc (V) | Temperature (C) |
+|---|---|---|---:|---:|
+| typical | tt | typical | 3.45 | 27 |
+| slow_cold | ss | wcs | 3.3 | -40 |
+| slow_hot | ss | wcs | 3.3 | 125 |
+| fast_hot | ff | bcs | 3.6 | 125 |
+| fast_cold | ff | bcs | 3.6 | -40 |
+
+## Electrical characteristics
+
+The table comes from the last `signoff run signoff/elmtaper.toml` (its spec folder is `build/signoff/elmtaper/spec`), and the core configuration's row from the last `signoff run signoff/elmtaper_core.toml`. `make datasheet` copies it here from `doc/datasheet_table.md`. Least and greatest are taken over the corners in the Corners column, and Typical is the value at the typical corner. Extracted means that the bench simulates the ladder and cascode core as Magic extracted it from `build/layout/core.gds` (capacitance only) with the other blocks as schematics. Model means the Verilog-A model that the `model` bench fits to those transistors. Stretch rows are printed and gate nothing.
+
+<!-- electrical characteristics: copied from doc/datasheet_table.md by studies/datasheet/table.tcl -->
+| Parameter | Row | Limit | Least | Typical | Greatest | Unit | Corners | Netlist | Status |
+|---|---|---|---:|---:|---:|---|---|---|---|
+| Step gain, high range | `function_corners`, `function_typical` | 14.5 to 17.5 | 15.29 | 15.94 | 16.17 | dB | all five | extracted | met |
+| Gain at 100 MHz, high range | `gain_high` | 14.5 to 17.5 | 15.51 | 16.25 | 16.65 | dB | all five | extracted | met |
+| Gain at 100 MHz, low range | `gain_low` | 6.5 to 9.5 | 8.039 | 8.132 | 8.132 | dB | all five | extracted | met |
+| -3 dB bandwidth, high range | `bandwidth_high` | at least 10 | 18.37 | 23.55 | 29.3 | GHz | all five | extracted | met |
+| -3 dB bandwidth, high range, core configuration | `bandwidth_high` (elmtaper_core) | at least 10 | 18.37 | 23.55 | 29.3 | GHz | all five | extracted | met |
+| -3 dB bandwidth, low range | `bandwidth_low` | at least 18 | 35.64 | 49.66 | 66.9 | GHz | all five | extracted | met |
+| Step overshoot, high range | `overshoot_high` | at most 10 | 0.007085 | 0.2465 | 0.4738 | % | all five | extracted | met |
+| Step overshoot, low range | `overshoot_low` | at most 10 | 22.86 | 25.9 | 26.36 | % | all five | extracted | **unmet** |
+| Step change from 1 ns to 20 ns, high range | `step_tail` | at most 1 | -0.5192 | 0.09911 | 0.7638 | % | all five | extracted | met (stretch) |
+| Differential input return loss to 8 GHz | `input_return_loss` | at least 10 | 14.46 | 15.64 | 16.06 | dB | all five | extracted | met (stretch) |
+| Noise figure at 5 GHz, high range | `noise_figure` | at most 12 | 7.595 | 8.837 | 10.34 | dB | all five | extracted | met (stretch) |
+| Common-mode loop phase margin | `cmfb_phase_margin` | at least 50 | 78.2 | 83.33 | 91.4 | deg | all five | extracted | met |
+| Output common-mode error after power-up | `startup` | at most 60 | 2.108 | 4.764 | 9.694 | mV | all five | extracted | met |
+| Offset yield, within 30 mV in both ranges | `offset_yield` | at least 0.95 | 0.825 | - | 0.825 | share | slow_cold, mean of 40 samples | extracted | **unmet** |
+| Common-mode yield, within 60 mV in both ranges | `cm_yield` | at least 0.95 | 1 | - | 1 | share | slow_cold, mean of 40 samples | extracted | met |
+| Largest npn13G2 VCE, idle and high-range step | `vce_max` | at most 1.5 | 1.124 | 1.195 | 1.399 | V | all five | extracted | met |
+| Largest npn13G2 VCE, supply ramp | `vce_max_powerup` | at most 1.5 | 1.126 | 1.302 | 1.425 | V | all five | extracted | met |
+| Supply power | `power` | at most 220 | 196.8 | 196.8 | 196.8 | mW | typical | extracted | met |
+| Model DC gain, high range | `model_gain_high` | 14.5 to 17.5 | 15.86 | 16.53 | 16.84 | dB | all five | model | met |
+| Model bandwidth error against the transistors | `model_bandwidth` | at most 10 | 0.4848 | 0.4848 | 1.241 | % | all five | model | met |
+
+The run in `build/signoff/elmtaper` ended SIGNOFF FAIL.
+
+These rows are unmet:
+
+- Step overshoot, low range, 22.86 to 26.36 % against at most 10
+- Offset yield, within 30 mV in both ranges, 0.825 against at least 0.95
+
+Pending, as signoff/pending gives it for `offset_yield`: out of reach after three recorded attempts: best 0.925 (37 of 40) on the schematic, 0.875 (35 of 40) now, about 84 % over 200 seeds; halving the ladder density meets it but takes 120 mV of the CE and CB headroom at fast_hot, and more units at the same density need 110 mW more.
+<!-- end of electrical characteristics -->
+
+## Typical curves
+
+`make datasheet` draws the gain, step and noise curves from its own runs of `studies/datasheet/datasheet.toml`, which reuses the fixture of the signoff benches and simulates the core extracted. Each picture names its command and netlist in its footnote.
+
+![Gain against frequency](img/datasheet_gain.png)
+
+The differential gain from the input pins to the outputs from 10 MHz to 100 GHz, in both ranges at the five corners (`gain_high` and `gain_low`).
+
+![Step response](img/datasheet_step.png)
+
+The response of both ranges to the 100 mV differential step of the signoff step benches at typical, run to 3 ns (`step_high` and `step_low`).
+
+![Noise figure](img/datasheet_noise.png)
+
+The noise figure from 1 to 20 GHz in the high range at typical, a .noise estimate with the source at 290 K (`noise`).
+
+![Core layout](img/core_layout.png)
+
+The drawn ladder and cascode core, rendered by `make picture` from `build/layout/core.gds`.
+
+## Eye at 20 GBd
+
+The eye study drives elmtaper with PRBS7 NRZ at 20 GBd (a unit interval of 50 ps) and a swing of 100 mV differential at the pins, through the same sources and sampler loads as the testbenches. `make eye` runs the Verilog-A model in both ranges at typical and at slow_hot, the corner of least high-range bandwidth. `make eye-transistors` runs the model and the transistors with the extracted core in the high range at typical. The figures below are those recorded in `doc/notes/eye.md`, which describes the measurement.
+
+| Command | Netlist | Range | Corner | Height (% of swing) | Width (% of UI) | Swing (mV) | Sampling delay (ps) |
+|---|---|---|---|---:|---:|---:|---:|
+| `make eye` | model | high | typical | 99.98 | 99.96 | 649.3 | 19.7 |
+| `make eye` | model | low | typical | 99.82 | 99.88 | 254.9 | 14.4 |
+| `make eye` | model | high | slow_hot | 99.85 | 99.85 | 602.9 | 23.7 |
+| `make eye` | model | low | slow_hot | 99.76 | 99.72 | 255.0 | 17.7 |
+| `make eye-transistors` | model | high | typical | 99.98 | 99.96 | 649.3 | 19.7 |
+| `make eye-transistors` | extracted | high | typical | 99.92 | 99.94 | 644.1 | 25.2 |
+
+![Eye, model, high range, typical](img/eye_high_typical.png)
+
+The eye of the model in the high range at typical, from `make eye`.
+
+## Open items
+
+The rows marked unmet in the electrical characteristics are open, and the notes under the table give what is recorded about them. The low range misses the overshoot limit with the core extracted, and the step curve shows the ringing. The model reproduces it, and its low-range eye at 20 GBd is still open at the sampling instant (`make eye`), because the ringing has died out by then. You should allow for it if anything between elmtaper and the samplers can clip. The offset yield is out of reach, so the receiver must expect an untrimmed output offset above 30 mV on some parts at slow_cold and remove it downstream.
