@@ -59,7 +59,7 @@ make        # netlist the schematics, build the model, run every bench at typica
 make test   # draw the core, run the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Further targets, none of them part of CI:
+`make test` builds the layout and the model itself. The other targets below run outside CI.
 
 | Target | Does |
 |---|---|
@@ -70,6 +70,9 @@ Further targets, none of them part of CI:
 | `make tail-study` | the thermal tail of the step by group (`doc/notes/step-tail.md`) |
 | `make noise-contributions` | the noise of each device group at typical (`doc/notes/noise.md`) |
 | `make density` | the one-unit density study (`doc/notes/density.md`) |
+| `make model` | compiles the Verilog-A model to `build/model/elmtaper.osdi` |
+| `make eye` | the eye study on the model at 20 GBd (`doc/notes/eye.md`) |
+| `make eye-transistors` | 127 symbols through the transistors with the core extracted, beside the model |
 | `make datasheet` | draws the typical curves with gnuplot and copies the last signoff run's figures into `doc/datasheet.md` |
 
 ## Pins
