@@ -68,7 +68,7 @@ benches/meas/vce.inc: scripts/vce_list.tcl
 density:
 	tclsh studies/density/sweep.tcl build/density
 
-crossings: netlist
+crossings: netlist layout
 	tclsh studies/crossings/run.tcl
 
 noise-contributions: netlist

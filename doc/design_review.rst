@@ -95,5 +95,5 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - L2
      - Extracted core, fast_hot and slow_hot: the operating point of a few benches did not converge, because the shorted dummy units leave the solver nearly singular.
      - Minor
-     - The internal nodes of a dummy whose terminals are all on one net are held only by gmin. The solver takes gmin=1e-11 (ten times its default, 40 pA at 3.6 V), and the benches that need an operating point start it near the bias (``benches/nodeset.inc``). The nodeset is kept out of runs that start with ``uic``, where ngspice takes it as initial conditions.
+     - The internal nodes of a dummy whose terminals are all on one net are held only by gmin. The solver takes gmin=1e-11 (ten times its default) and rshunt=1e12 (a 1 Tohm path from every node to ground, 3.6 pA at most), which leave every figure unchanged to five digits, and the benches that need an operating point start it near the bias (``benches/nodeset.inc``). The nodeset is kept out of runs that start with ``uic``, where ngspice takes it as initial conditions.
      - every bench that needs an operating point

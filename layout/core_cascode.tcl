@@ -5,14 +5,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set pitch_x 5.8
 
 # Floorplan, bottom to top
-set y_ra 1.61
-set pitch_ra 3.55
+set y_ra 8.0
+set x_ra -54.5
 set y_switch 8.0
-set y_rb [expr {$y_switch + 8.6}]
 set y_bus 22.5
-set y_sink 35.0
-set y_sink_r [expr {$y_sink - 8.37}]
-set y_ce1 [expr {$y_sink + 11.25}]
+set y_sink_r 26.63
+set y_ce1 46.25
+set y_sink [expr {$y_ce1 - 6.21}]
 set y_ce2 [expr {$y_ce1 + 6.21}]
 set y_side_pins [expr {$y_ce2 + 8.2}]
 set y_cb [expr {$y_side_pins + 2.8}]
@@ -21,12 +20,13 @@ set x_bleed -57.9
 set y_unit [expr {$y_cb + 4.21}]
 set top [expr {$y_unit + 7.0}]
 
-# Bus bottoms and tops by side, A for p and B for n
-# Both sides of a pair share one layer, so side A takes the lower bus everywhere.
-set s_bus [dict create A [list [expr {$y_sink + 2.1}] [expr {$y_sink + 4.5}]] B [list [expr {$y_sink + 4.9}] [expr {$y_sink + 7.3}]]]
-set e2_low [dict create A [list [expr {$y_sink + 8.5}] [expr {$y_sink + 8.9}]] B [list [expr {$y_sink + 9.3}] [expr {$y_sink + 9.7}]]]
-set e2_high [dict create A [list [expr {$y_ce1 + 2.1}] [expr {$y_ce1 + 2.5}]] B [list [expr {$y_ce1 + 3.2}] [expr {$y_ce1 + 3.6}]]]
-set x_bus [dict create A [list [expr {$y_ce2 + 2.0}] [expr {$y_ce2 + 4.6}]] B [list [expr {$y_ce2 + 5.05}] [expr {$y_ce2 + 7.65}]]]
+# Track bottoms and tops by side, A for p and B for n
+# Both sides of a pair share one layer, so side A takes the lower track everywhere.
+# The e2 tracks under the emitter ties are 0.4 um wide. The other two are 0.2 um,
+# ample for base current, which keeps down their coupling to the straps that cross them.
+set e2_low [dict create A [list [expr {$y_ce1 - 3.75}] [expr {$y_ce1 - 3.35}]] B [list [expr {$y_ce1 - 1.85}] [expr {$y_ce1 - 1.65}]]]
+set e2_high [dict create A [list [expr {$y_ce1 + 1.95}] [expr {$y_ce1 + 2.15}]] B [list [expr {$y_ce1 + 3.2}] [expr {$y_ce1 + 3.6}]]]
+set x_bus [dict create A [list [expr {$y_ce2 + 2.0}] [expr {$y_ce2 + 4.6}]] B [list [expr {$y_ce2 + 7.04}] [expr {$y_ce2 + 9.64}]]]
 
 # Paint one rectangle in um
 proc rect {layer x1 y1 x2 y2} {
@@ -119,13 +119,33 @@ foreach cell {core_bleed core_switch core_ra core_rb core_sink_r core_load_unit}
 load core_cascode -force
 snap internal
 
+# Sink and CE columns, each sink under the two CE units of its own side
+# Both CE rows repeat the sink row's order, so a column holds one side only and
+# its sink takes the two emitter currents through a metal2 strap in the gap on the
+# column's outer side. The strap is 0.8 um wide up to the lower CE row, where it
+# carries up to 0.7 mA, and 0.4 um above, where it carries 0.35 mA. No long sp or
+# sn bus is left, and only the step current reaches Ra.
+set unit_order {D A B B A A B B A A B B A A B B A D}
+
+# Emitter ties, each over an e2 track of its own side
+# The sp tie lies over e2p below the CE rows and the sn tie over e2n between them,
+# so each runs along a node that moves with it, and the track screens it in part
+# from the straps of the other side. Each strap taps its tie beside the track.
+set emitter_tie [dict create A [middle $e2_low A] B [middle $e2_high B]]
+set emitter_tap [dict create A [expr {[low $e2_low A] - 0.385}] B [expr {[high $e2_high B] + 0.445}]]
+
+# Give a column's strap position, in the gap on its outer side
+proc strap_x {index} {
+    set x [slot_x $index 18]
+    expr {$x + ($x < 0 ? -1.6 : 1.6)}
+}
+
 # Sink row over its emitter resistors
-# Each sink collector carries up to 0.7 mA, so its bar gets a second row of Via1
-# on a Metal1 extension.
-set sink_order {D A B B A A B B A A B B A A B B A D}
+# Each sink collector carries up to 0.7 mA. Its Via1 row sits on a Metal1
+# extension of the bar, which keeps the metal2 jog 0.67 um clear of the emitter.
 for {set index 0} {$index < 18} {incr index} {
     set x [slot_x $index 18]
-    set kind [lindex $sink_order $index]
+    set kind [lindex $unit_order $index]
     place npn13G2 $x $y_sink
     place core_sink_r [expr {$x - 2}] $y_sink_r
 
@@ -142,11 +162,13 @@ for {set index 0} {$index < 18} {incr index} {
         continue
     }
 
-    # Raise the collector to its emitter bus
+    # Jog the collector out to the column's strap and run the strap up
+    set strap [strap_x $index]
     rect metal1 [expr {$x - 0.925}] [expr {$y_sink + 1.01}] [expr {$x + 0.925}] [expr {$y_sink + 1.69}]
-    via via1 metal1 metal2 [expr {$x - 0.8}] [expr {$y_sink + 1.03}] [expr {$x + 0.8}] [expr {$y_sink + 1.65}]
-    rect metal2 [expr {$x - 0.45}] [expr {$y_sink + 1.03}] [expr {$x + 0.45}] [high $s_bus $kind]
-    via via2 metal2 metal3 [expr {$x - 0.31}] [expr {[middle $s_bus $kind] - 0.31}] [expr {$x + 0.31}] [expr {[middle $s_bus $kind] + 0.31}]
+    via via1 metal1 metal2 [expr {$x - 0.8}] [expr {$y_sink + 1.44}] [expr {$x + 0.8}] [expr {$y_sink + 1.65}]
+    rect metal2 [expr {min($x - 0.85, $strap - 0.4)}] [expr {$y_sink + 1.435}] [expr {max($x + 0.85, $strap + 0.4)}] [expr {$y_sink + 2.235}]
+    rect metal2 [expr {$strap - 0.4}] [expr {$y_sink + 1.435}] [expr {$strap + 0.4}] [expr {$y_ce1 + 0.3}]
+    rect metal2 [expr {$strap - 0.2}] $y_ce1 [expr {$strap + 0.2}] [expr {$y_ce2 + 0.3}]
 }
 
 # Run bias_ce along the sink bases and out to the left edge
@@ -154,17 +176,16 @@ rect metal1 -46.85 [expr {$y_sink - 1.26}] 46.85 [expr {$y_sink - 1.02}]
 vias 1 2 -46.8 [expr {$y_sink - 1.24}] -46.0 [expr {$y_sink - 1.04}]
 rect metal3 -70 [expr {$y_sink - 1.64}] -45.95 [expr {$y_sink - 0.64}]
 
-# CE rows, the upper one in the opposite order
-# Lower row: emitters drop on metal4 over the column, bases drop on metal2 to
-# the e2 tracks below, collectors jog inward into the gap and rise on metal2.
-# Upper row: emitters jog outward on metal3 and drop on metal4 in the gap, bases
-# drop to the e2 tracks between the rows, collectors jog outward and rise.
-set ce_rows [list $y_ce1 {D A B B A A B B A A B B A A B B A D} $y_ce2 {D B A A B B A A B B A A B B A A B D}]
-foreach {y order} $ce_rows {
+# CE rows
+# Emitters join their column's strap through a metal2 stub. Lower row: bases
+# drop on metal2 to the e2 tracks below, collectors jog inward into the gap and
+# rise on metal2. Upper row: bases drop to the e2 tracks between the rows,
+# collectors jog outward and rise.
+foreach y [list $y_ce1 $y_ce2] {
     set upper [expr {$y == $y_ce2}]
     for {set index 0} {$index < 18} {incr index} {
         set x [slot_x $index 18]
-        set kind [lindex $order $index]
+        set kind [lindex $unit_order $index]
         set outward [expr {$x < 0 ? -1 : 1}]
         place npn13G2 $x $y
         if {$kind eq "D"} {
@@ -172,19 +193,9 @@ foreach {y order} $ce_rows {
             continue
         }
 
-        # Drop the emitter to its bus
-        vias 2 2 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
-        set bus_mid [middle $s_bus $kind]
-        if {$upper} {
-            set strap [expr {$x + 2.05 * $outward}]
-            rect metal3 [expr {min($x - 0.6, $strap - 0.35)}] [expr {$y - 0.31}] [expr {max($x + 0.6, $strap + 0.35)}] [expr {$y + 0.31}]
-            via via3 metal3 metal4 [expr {$strap - 0.31}] [expr {$y - 0.31}] [expr {$strap + 0.31}] [expr {$y + 0.31}]
-        } else {
-            set strap $x
-            via via3 metal3 metal4 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
-        }
-        rect metal4 [expr {$strap - 0.35}] [low $s_bus $kind] [expr {$strap + 0.35}] $y
-        via via3 metal3 metal4 [expr {$strap - 0.31}] [expr {$bus_mid - 0.31}] [expr {$strap + 0.31}] [expr {$bus_mid + 0.31}]
+        # Join the emitter to the strap
+        set strap [strap_x $index]
+        rect metal2 [expr {min($x, $strap)}] [expr {$y - 0.3}] [expr {max($x, $strap)}] [expr {$y + 0.3}]
 
         # Drop the base to its e2 track
         set track [expr {$upper ? [middle $e2_high $kind] : [middle $e2_low $kind]}]
@@ -206,10 +217,24 @@ foreach {y order} $ce_rows {
     twin metal1 -53.36 [expr {$y - 0.3}] -49.1 [expr {$y + 0.3}]
 }
 
-# Lay the sp and sn buses on metal3 between the sink and CE rows
-# Each leaves at its own end toward Ra, where up to 1.5 mA of step current runs.
-foreach {kind left right} {A -55.0 46.0 B -46.0 55.0} {
-    rect metal3 $left [low $s_bus $kind] $right [high $s_bus $kind]
+# Tie each side's straps together
+# The ties carry only the mismatch between columns, so they are 0.3 um lines. The
+# sn tie runs on metal5, one layer further from the sp straps that cross it.
+foreach kind {A B} {
+    set y [dict get $emitter_tie $kind]
+    set tap [dict get $emitter_tap $kind]
+    set straps {}
+    for {set index 0} {$index < 18} {incr index} {
+        if {[lindex $unit_order $index] eq $kind} {
+            lappend straps [strap_x $index]
+        }
+    }
+    set top_layer [dict get {A 4 B 5} $kind]
+    rect metal$top_layer [expr {[lindex $straps 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $straps end] + 0.15}] [expr {$y + 0.15}]
+    foreach strap $straps {
+        vias 2 [expr {$top_layer - 1}] [expr {$strap - 0.31}] [expr {$tap - 0.155}] [expr {$strap + 0.31}] [expr {$tap + 0.155}]
+        rect metal$top_layer [expr {$strap - 0.15}] [expr {min($y, $tap)}] [expr {$strap + 0.15}] [expr {max($y, $tap)}]
+    }
 }
 
 # Lay the e2 tracks and join the two levels at their own row ends
@@ -221,11 +246,18 @@ foreach {kind left right joint} {A -47.9 44.2 -47.7 B -44.2 47.9 47.7} {
 }
 
 # Lay the xp and xn buses on metal3 and metal4 between the CE and CB rows
-# Up to 4.5 mA runs along xp at its bleed end, so the two layers carry it together.
-foreach {kind left right} {A -56.82 45.6 B -45.6 56.82} {
+# Up to 4.2 mA runs along xp between its bleed end and its first CB unit, so the
+# two layers carry it together. Beyond the CB unit at x = 8.7 no more than 1.04 mA
+# runs, so there xp drops to a 1.3 um metal4 line, and xn is the mirror image.
+# The two buses lie 2.4 um apart to keep down their coupling, which limits the
+# high-range bandwidth.
+foreach {kind left right} {A -56.82 9.6 B -9.6 56.82} {
     foreach layer {metal3 metal4} {
         rect $layer $left [low $x_bus $kind] $right [high $x_bus $kind]
     }
+}
+foreach {kind left right} {A 9.6 45.6 B -45.6 -9.6} {
+    rect metal4 $left [expr {[middle $x_bus $kind] - 0.65}] $right [expr {[middle $x_bus $kind] + 0.65}]
 }
 
 # CB row above the middle twelve columns, each unit under its own sixth of its side's load
@@ -365,72 +397,88 @@ twin_vias 1 1 -60.9 [expr {$y_bleed + 4.0}] -46.1 [expr {$y_bleed + 6.1}]
 twin_vias 2 4 -60.9 [expr {$y_bleed + 4.0}] -46.1 [expr {$y_bleed + 7.9}]
 
 # Ra stacks, four stripes between dummies on each side
-# A stripe's lower bar is sp (sn) and its upper bar mp (mn), so the sp plates
-# reach the outer spine and the mp plates the inner one.
-for {set stripe 0} {$stripe < 6} {incr stripe} {
-    set y [expr {$y_ra + $pitch_ra * $stripe}]
-    twin_place core_ra -53.0 $y
-    if {$stripe == 0 || $stripe == 5} {
-        twin metal1 -53.6 [expr {$y - 0.43}] -53.3 [expr {$y + 2.43}]
-        foreach bar [list [expr {$y - 0.43}] [expr {$y + 2.13}]] {
-            twin metal1 -53.6 $bar -52.9 [expr {$bar + 0.3}]
-        }
-        continue
+# Neighbouring stripes are mirror images that share a head, so the four stripes of
+# a side need only five bars instead of eight: mp at both ends and in the middle,
+# sp between. The mp bars meet a metal1 line at their inner ends, and the sp bars
+# take a via stack each onto the sp link.
+set ra_inner [expr {$x_ra + 13.7}]
+foreach {y flipped} [list $y_ra 0 [expr {$y_ra + 4.56}] 1 [expr {$y_ra + 5.12}] 0 [expr {$y_ra + 9.68}] 1] {
+    place core_ra $x_ra $y [expr {$flipped ? "v" : ""}]
+    place core_ra [expr {-$x_ra}] $y [expr {$flipped ? 180 : "h"}]
+}
+set sp_bars [list [expr {$y_ra + 2.13}] [expr {$y_ra + 7.25}]]
+set mp_bars [list [expr {$y_ra - 0.43}] [expr {$y_ra + 4.69}] [expr {$y_ra + 9.81}]]
+foreach bar $sp_bars {
+    twin_vias 1 3 -45.41 [expr {$bar + 0.045}] -44.79 [expr {$bar + 0.255}]
+}
+foreach bar $mp_bars {
+    twin metal1 $ra_inner $bar [expr {$ra_inner + 0.6}] [expr {$bar + 0.3}]
+}
+set mp_bar [expr {$y_switch - 0.7}]
+set mn_bar [expr {$y_switch + 5.6}]
+twin metal1 [expr {$ra_inner + 0.3}] $mp_bar [expr {$ra_inner + 0.6}] [expr {[lindex $mp_bars end] + 0.3}]
+
+# Place the Ra dummies, shorted, and ground the top one into the bus and the bottom one into the spine
+set dummies [list [expr {$y_ra - 3.55}] [expr {$y_ra + 11.23}]]
+foreach y $dummies {
+    twin_place core_ra $x_ra $y
+    twin metal1 [expr {$x_ra - 0.6}] [expr {$y - 0.43}] [expr {$x_ra - 0.3}] [expr {$y + 2.43}]
+    foreach bar [list [expr {$y - 0.43}] [expr {$y + 2.13}]] {
+        twin metal1 [expr {$x_ra - 0.6}] $bar [expr {$x_ra + 0.1}] [expr {$bar + 0.3}]
     }
-    twin_vias 1 1 -52.88 [expr {$y - 0.38}] -39.4 [expr {$y - 0.18}]
-    twin metal2 -55.0 [expr {$y - 0.45}] -38.6 [expr {$y + 0.6}]
-    twin_vias 1 1 -52.88 [expr {$y + 2.18}] -39.4 [expr {$y + 2.38}]
-    twin metal2 -52.9 [expr {$y + 1.4}] -35.2 [expr {$y + 2.45}]
 }
-set ra_top [expr {$y_ra + 5 * $pitch_ra}]
-set ra_last [expr {$y_ra + 4 * $pitch_ra}]
+lassign $dummies y_low y_high
+twin metal1 [expr {$x_ra + 0.02}] [expr {$y_high + 2.13}] $ra_inner $y_bus
+twin metal1 -60.6 [expr {$y_low + 1.89}] [expr {$x_ra - 0.3}] [expr {$y_low + 2.43}]
+twin_vias 1 4 -60.5 [expr {$y_low + 1.99}] -57.6 [expr {$y_low + 2.33}]
 
-# Ground the Ra dummies, the top one into the bus and the bottom one into the spine
-twin metal1 -52.98 [expr {$ra_top + 2.13}] -39.3 $y_bus
-twin metal1 -60.6 [expr {$y_ra + 1.89}] -53.3 [expr {$y_ra + 2.43}]
-twin_vias 1 4 -60.5 [expr {$y_ra + 1.99}] -57.6 [expr {$y_ra + 2.33}]
+# Link sp and sn down to their Ra stripes on metal4
+# The sp link drops from its tie over the outer sink. The sn tie lies between
+# the CE rows, so its link leaves the outermost sn strap under the sink row and
+# jogs out to the mirror image of the sp link.
+set y_jog [expr {$y_sink - 6.04}]
+set sn_strap [strap_x 15]
+rect metal4 -45.25 [lindex $sp_bars 0] -44.95 [expr {[dict get $emitter_tie A] + 0.15}]
+vias 2 3 [expr {$sn_strap - 0.31}] [expr {$y_sink + 1.68}] [expr {$sn_strap + 0.31}] [expr {$y_sink + 1.99}]
+rect metal4 [expr {$sn_strap - 0.15}] [expr {$y_jog - 0.15}] [expr {$sn_strap + 0.15}] [expr {$y_sink + 1.99}]
+rect metal4 [expr {$sn_strap - 0.15}] [expr {$y_jog - 0.15}] 45.25 [expr {$y_jog + 0.15}]
+rect metal4 44.95 [lindex $sp_bars 0] 45.25 [expr {$y_jog + 0.15}]
 
-# Run the sp and sn spines up to their buses
-twin metal2 -55.0 [expr {$y_ra + $pitch_ra - 0.45}] -53.4 [expr {$ra_last + 0.6}]
-twin_vias 2 3 -54.92 [expr {$ra_last - 0.43}] -53.48 [expr {$ra_last + 0.6}]
-foreach {kind x} {A -54.2 B 54.2} {
-    set bus_mid [middle $s_bus $kind]
-    rect metal4 [expr {$x - 0.8}] [expr {$ra_last - 0.48}] [expr {$x + 0.8}] [high $s_bus $kind]
-    via via3 metal3 metal4 [expr {$x - 0.72}] [expr {$bus_mid - 0.515}] [expr {$x + 0.72}] [expr {$bus_mid + 0.515}]
-}
-
-# Switch on the axis, drains on mp below and sources on mn above
+# Switch on the axis, drains down to the mp bar and sources up to the mn bar
+# The PCell keeps drain contacts in the lower half of each finger and source
+# contacts in the upper half (layout/pcells.py), and no metal runs over the
+# strips. The source strips cross the gate bar on metal1, so the gate bar is
+# contacted at its left end only. The 0.2 um bars carry only the step current.
 place core_switch -33.35 $y_switch
 for {set strip 0} {$strip <= 80} {incr strip} {
     set x [expr {-33.2 + 0.83 * $strip}]
-    via via1 metal1 metal2 [expr {$x - 0.1}] [expr {$y_switch + 0.1}] [expr {$x + 0.1}] [expr {$y_switch + 4.9}]
     if {$strip % 2} {
-        rect metal2 [expr {$x - 0.105}] [expr {$y_switch - 2.4}] [expr {$x + 0.105}] [expr {$y_switch + 4.95}]
+        rect metal1 [expr {$x - 0.08}] $mp_bar [expr {$x + 0.08}] [expr {$y_switch + 0.05}]
     } else {
-        rect metal2 [expr {$x - 0.105}] [expr {$y_switch + 0.05}] [expr {$x + 0.105}] [expr {$y_switch + 7.6}]
+        rect metal1 [expr {$x - 0.08}] [expr {$y_switch + 4.95}] [expr {$x + 0.08}] [expr {$mn_bar + 0.2}]
     }
 }
-rect metal2 -36.8 [expr {$y_switch - 2.4}] 33.5 [expr {$y_switch - 0.8}]
-rect metal2 -33.4 [expr {$y_switch + 6.0}] 36.8 [expr {$y_switch + 7.6}]
-twin metal2 -36.8 [expr {$y_switch - 2.4}] -35.2 [expr {$y_rb + 3.5}]
+rect metal1 [expr {$ra_inner + 0.3}] $mp_bar 32.45 [expr {$mp_bar + 0.2}]
+rect metal1 -35.87 $mn_bar [expr {-$ra_inner - 0.3}] [expr {$mn_bar + 0.2}]
 
 # Gang the switch gates and bring gain_high in from the left edge
-rect poly -33.01 [expr {$y_switch + 5.18}] 33.01 [expr {$y_switch + 5.6}]
-rect polycont -33.01 [expr {$y_switch + 5.3}] 33.01 [expr {$y_switch + 5.6}]
-vias 1 2 -32.8 [expr {$y_switch + 5.35}] -31.94 [expr {$y_switch + 5.55}]
-rect metal3 -70 [expr {$y_switch + 4.95}] -31.85 [expr {$y_switch + 5.95}]
+# The gate bar is 0.2 um, which halves what the source strips see of it.
+rect poly -34.2 [expr {$y_switch + 5.18}] 33.01 [expr {$y_switch + 5.38}]
+rect poly -34.2 [expr {$y_switch + 4.1}] -33.64 [expr {$y_switch + 5.38}]
+rect polycont -34.1 [expr {$y_switch + 4.2}] -33.74 [expr {$y_switch + 4.5}]
+vias 1 2 -34.03 [expr {$y_switch + 4.245}] -33.82 [expr {$y_switch + 4.455}]
+rect metal2 -34.13 [expr {$y_switch + 4.14}] -33.72 [expr {$y_switch + 4.56}]
+rect metal3 -34.13 [expr {$y_switch + 4.14}] -33.72 [expr {$y_switch + 5.95}]
+rect metal3 -70 [expr {$y_switch + 4.95}] -33.72 [expr {$y_switch + 5.95}]
 
-# Place Rb on the axis between mn below and mp above
-place core_rb -4.095 $y_rb
-via via1 metal1 metal2 -4.0 [expr {$y_rb - 0.38}] 4.0 [expr {$y_rb - 0.18}]
-rect metal2 -4.05 [expr {$y_switch + 6.0}] 4.05 [expr {$y_rb - 0.13}]
-vias 1 2 -4.0 [expr {$y_rb + 2.18}] 4.0 [expr {$y_rb + 2.38}]
-rect metal3 -36.8 [expr {$y_rb + 1.9}] 4.05 [expr {$y_rb + 3.5}]
-via via2 metal2 metal3 -36.72 [expr {$y_rb + 2.2}] -35.28 [expr {$y_rb + 3.23}]
+# Place Rb upright between the switch and the p-side Ra stack
+# Its left bar drops onto the mp bar and its right bar meets the mn bar.
+place core_rb -38.0 [expr {$y_switch + 8.1}] 90
+rect metal1 -38.43 [expr {$mp_bar + 0.15}] -38.13 [expr {$mp_bar + 0.78}]
 
 # Tie the substrate beside the switch into the ground bus
-twin_tie -35.3 [expr {$y_switch + 2.1}]
-twin metal1 -35.16 [expr {$y_switch + 2.19}] -34.66 $y_bus
+twin_tie -35.3 [expr {$y_switch + 9.0}]
+twin metal1 -35.16 [expr {$y_switch + 9.09}] -34.66 $y_bus
 
 # Ground bus under the sink resistors, joined to the spines at both sides
 foreach layer {metal1 metal2 metal3} {
@@ -461,11 +509,11 @@ foreach bar [list [expr {$y_unit - 0.43}] [expr {$y_unit + 5.63}]] {
     twin metal1 -41.76 $bar -38.4 [expr {$bar + 0.3}]
 }
 
-# Lead e2p and e2n from the contract pins to their lower tracks
+# Lead e2p and e2n from the contract pins to the tracks clear of the emitter ties
 twin metal5 -21 0 -19 4
 twin metal5 -24.0 3 -19 4
-foreach {kind sign} {A -1 B 1} {
-    set track [middle $e2_low $kind]
+foreach {kind sign tracks} [list A -1 $e2_high B 1 $e2_low] {
+    set track [middle $tracks $kind]
     set x [expr {23.5 * $sign}]
     rect metal5 [expr {$x - 0.5}] 3 [expr {$x + 0.5}] [expr {$track + 0.3}]
     vias 3 4 [expr {$x - 0.31}] [expr {$track - 0.1}] [expr {$x + 0.31}] [expr {$track + 0.1}]

@@ -22,6 +22,32 @@ devices = {
 folder = sys.argv[-1] if len(sys.argv) > 1 and not sys.argv[-1].endswith(".py") else os.environ.get("OUT", "build/layout/pcells")
 os.makedirs(folder, exist_ok=True)
 
+
+def split_switch_strips(layout, cell):
+    # Keep the drain contacts in the lower half of each finger and the source
+    # contacts in the upper half, so that no drain strip runs beside a source
+    # strip. Odd strips are the drains, as layout/core_cascode.tcl wires them.
+    # The silicided diffusion carries each strip's current the rest of the way,
+    # which adds about 0.2 ohm to the switch's 4.8 ohm.
+    pitch, first, height = 0.83, 0.15, 5.0
+    split_low, split_high = 2.4, 2.6
+    for layer, datatype in ((6, 0), (8, 0), (8, 2)):
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = cell.shapes(index)
+        for shape in list(shapes.each()):
+            box = shape.dbbox()
+            drain = round((box.center().x - first) / pitch) % 2 == 1
+            if layer == 6:
+                if (drain and box.top > split_low) or (not drain and box.bottom < split_high):
+                    shapes.erase(shape)
+            elif drain:
+                shapes.replace(shape, pya.DBox(box.left, 0, box.right, split_low + 0.05).to_itype(layout.dbu))
+            else:
+                shapes.replace(shape, pya.DBox(box.left, split_high - 0.05, box.right, height).to_itype(layout.dbu))
+
+
 for name, (pcell, params) in devices.items():
     # Flatten the variant into a plain cell
     layout = pya.Layout()
@@ -30,6 +56,8 @@ for name, (pcell, params) in devices.items():
     variant = layout.create_cell(pcell, "SG13_dev", params)
     top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
     top.flatten(True)
+    if name == "core_switch":
+        split_switch_strips(layout, top)
 
     path = os.path.join(folder, name + ".gds")
     layout.write(path)

@@ -4,7 +4,7 @@ The ladder and cascode core is drawn in Magic by three short Tcl scripts behind 
 
 | Script | Cell | Contents |
 |---|---|---|
-| `layout/pcells.py` | | the kit's KLayout PCells of the core (nmosHV sinks, bleed sinks and switch, rppd Ra, Rb, sink resistors and loads), written as GDS under `build/layout/pcells` |
+| `layout/pcells.py` | | the kit's KLayout PCells of the core (nmosHV sinks, bleed sinks and switch, rppd Ra, Rb, sink resistors and loads), written as GDS under `build/layout/pcells`, with the switch's contacts split as described below |
 | `layout/core_ladder.tcl` | `core_ladder` | EF1 and EF2 with their sinks, 140 x 43 um |
 | `layout/core_cascode.tcl` | `core_cascode` | CE, CE sinks, Ra, Rb and the switch, CB, bleed sinks and loads |
 | `layout/core.tcl` | `core` | both halves, the straps across the 4 um gap between them, and the ports |
@@ -17,11 +17,11 @@ The npn13G2 units and ptap1 ties are the kit's cells from `sg13g2_pr.gds`, read 
 
 The p and n halves mirror each other about the vertical axis, the p side on the left.
 
-- EF1 is a row of 16 and a row of 14 units, EF2 two rows of 12, the CE two rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order (ABBA, the next row BAAB) with a dummy unit at each end. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
+- EF1 is a row of 16 and a row of 14 units, EF2 two rows of 12, the CE two rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order with a dummy unit at each end. The EF rows alternate ABBA and BAAB. The sink row and both CE rows all run ABBA, so each of their columns belongs to one side, and a sink sits right under the two CE units whose current it takes. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
 - With 15 EF1 units a side over rows of 16 and 14, the two EF1 centroids sit 0.19 um to either side of the axis. Every other pair is balanced exactly.
 - An ABBA row maps A onto A when it is mirrored, so the two sides' base and emitter tracks in a shared row lie at two heights. Alternate rows swap the heights, so both sides run the same lengths.
-- The load stripes, the Ra stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
-- The switch and Rb sit on the axis between mp and mn.
+- The load stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The four Ra stripes of a side are stacked as alternate mirror images that share their heads, between two dummies. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
+- The switch sits on the axis between mp and mn. Rb stands upright beside its left end.
 
 ## Ports
 
@@ -60,20 +60,34 @@ The kit's process specification gives the current-density limits for 11 years at
 | cn, cp | CB collector plate | Metal1 | 3.0 um | 1.5 mA | 100 % |
 | cn, cp | CB collector vias | Via1 | 8 cuts | 1.5 mA | 94 % |
 | cn, cp | strip up to its load stripe | Metal2 | 1.5 um | 1.5 mA | 100 % |
-| xp, xn | buses | Metal3 and Metal4 | 2.6 um each | 4.5 mA | 87 % |
+| xp, xn | buses from the bleed end to the CB unit 8.7 um past the axis | Metal3 and Metal4 | 2.6 um each | 4.5 mA | 87 % |
+| xp, xn | buses beyond that unit | Metal4 | 1.3 um | 1.04 mA | 80 % |
 | xp, xn | CB emitter strap | Metal2 | 1.6 um | 1.5 mA | 94 % |
 | xp, xn | bleed drain strips | Metal2 | 0.9 um | 0.875 mA | 97 % |
-| sp, sn | bus | Metal3 | 2.4 um | 1.84 mA | 77 % |
-| sp, sn | CE emitter straps | Metal4 | 0.7 um | 0.34 mA | 49 % |
-| sp, sn | sink collector | Metal2 stub | 0.9 um | 0.69 mA | 77 % |
+| sp, sn | sink collector bar and its extension | Metal1 | 1.85 um | 0.69 mA | 75 % |
+| sp, sn | sink collector vias | Via1 | 4 cuts | 0.69 mA | 86 % |
+| sp, sn | sink collector jog, strap up to the lower CE row | Metal2 | 0.8 um | 0.69 mA | 86 % |
+| sp, sn | strap between the CE rows | Metal2 | 0.4 um | 0.345 mA | 86 % |
+| sp, sn | CE emitter stub | Metal2 | 0.6 um | 0.345 mA | 58 % |
 | tp, tn | sink emitter to its resistor | Metal2 | 1.4 um | 0.69 mA | 49 % |
-| mp, mn | Ra spines, switch buses | Metal2 and Metal4 | 1.6 um | 1.5 mA on a step | 94 % |
 | gnd | bus under the sink resistors, a side | Metal2 and Metal3 | 3.97 um each | 5.5 mA | 69 % |
 | gnd | bleed ground plate | Metal5 with Metal2 to Metal4 | 4.1 um | 3.5 mA | 85 % |
 | gnd | spines | Metal5 | 8 um | 3.5 mA | 44 % |
 | gnd | side pads | Metal5 | 18.5 um | 9 mA | 49 % |
 
 Each side's load is six rppd stripes of 1.665 x 5.5 um in parallel, one straight above each CB unit, so that no collector current runs along the row. A 0.2 um line joins the six collectors of a side and carries only the difference between them. This keeps the wiring on cn and cp at 12 fF each, with 0.9 fF between them. A first drawing with one load a side and wide Metal3 and Metal4 collector buses had 39 fF on each, 20 fF of it between cn and cp, and the extracted high-range bandwidth fell to 10.3 GHz at slow_hot (18.4 GHz now).
+
+The emitter side is drawn for little wiring capacitance on sp, sn, mp and mn, because in the low range that capacitance sits across the degeneration and makes the step overshoot. Each sink takes the current of the two CE units right above it through a strap in the gap beside its column, so no sp or sn bus is needed. A 0.3 um tie joins the straps of a side and carries only the mismatch between columns. The sp tie runs on Metal4 over e2p and the sn tie on Metal5 over e2n, so each lies along a node that moves with it. The switch's drain contacts sit in the lower half of each finger and its source contacts in the upper half (`layout/pcells.py`), and no metal runs over the strips. This takes the wiring capacitance between its drain and source strips from 22 fF to 4 fF. It adds about 0.2 ohm of silicided diffusion to the switch's 4.8 ohm, which the extracted netlist does not include. The ties, the links to Ra and the wiring of Ra, Rb and the switch carry no DC, only mismatch or the step current, so they are 0.2 to 0.3 um lines.
+
+| Extracted wiring capacitance | First drawing | Now |
+|---|---|---|
+| sp, sn in all | 95, 97 fF | 53, 49 fF |
+| mp, mn in all | 98, 96 fF | 25, 26 fF |
+| between sp and sn | 25 fF | 1.5 fF |
+| between mp and mn | 52 fF | 4.1 fF |
+| between xp and xn | 35 fF | 15 fF |
+
+Of what is left on sp, 16 fF is to e2p and 10 fF to xp, which move with sp or hardly at all. The kit's npn13G2 cells and the Ra heads account for most of the rest. With the first drawing the low-range step overshot by 25.9 % at typical, and it now overshoots by 6.8 %. The emitter capacitance had also raised the high-range bandwidth a little. The xp and xn buses therefore lie 2.4 um apart and narrow to a Metal4 line where they carry little current, which keeps the extracted high-range bandwidth at 18.4 GHz at slow_hot.
 
 The contact bar at each end of a load stripe carries up to 1.5 mA, 0.92 mA per um of bar. Each CB unit carries up to 1.5 mA through the kit cell's own emitter Via1 (8 cuts, 0.19 mA a cut) and collector contact bar, which is at the limit.
 

@@ -64,4 +64,4 @@ The total input-referred noise is 3.515 nV/√Hz and the output noise 11.293 nV/
 
 The rppd resistors make noise in ngspice (the r3_cmc model), and they are the second largest kind after the npn13G2 units. The fully-on sg13_hv_nmos gain switch makes 2.8e-18 V²/Hz at the output in the high range, a positive 2.2 % of the total, so the switch does not show the negative thermal noise that a thick-oxide switch gave on another kit. The largest single group is EF2, followed by the CE pair, EF1 and the input termination. With sixteen CE units a side sharing the base resistance, the CE pair's share fell from 23.7 % in the first circuit to 15.2 %. The termination alone sets a floor of about 3 dB, because it adds almost exactly the source's own noise (13.42 % against 12.96 %).
 
-The contribution list is a schematic figure with estimated wire loads, made on the present schematics. It moves when the sizes change, and again when the core is drawn and extracted, so rerun the command above after either.
+The contribution list is a schematic figure, made at commit 0879b49 with the present sizes and the core's estimated wire loads, before the core was drawn. `make noise-contributions` simulates the schematic netlists, in which the drawn core no longer carries wire loads. The noise figure of the extracted core is the `noise_figure` row of `signoff run`, 8.84 dB at typical.
