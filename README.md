@@ -25,30 +25,32 @@ elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2. It takes
 
 ## Results
 
-Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that `make test` makes) on the schematic netlists, with estimated wire loads and no extracted layout. The worst value over the five corners is given, except where a row names its corner.
+Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that `make test` makes). The ladder and cascode core is simulated from its drawn layout, extracted (capacitance only), and the other five blocks from their schematics. The model rows come from the Verilog-A model fitted to that run. The worst value over the five corners is given, except where a row names its corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| step gain, high range, typical (`function_typical`) | 14.5 to 17.5 dB | 15.89 dB | typical |
-| step gain, high range (`function_corners`) | 14.5 to 17.5 dB | 15.13 to 16.26 dB | all corners |
-| AC gain, high range (`gain_high`) | 14.5 to 17.5 dB | 15.31 to 16.70 dB | all corners |
-| bandwidth, high range (`bandwidth_high`) | at least 10 GHz | 20.2 GHz | slow_hot |
-| AC gain, low range (`gain_low`) | 6.5 to 9.5 dB | 8.02 to 8.08 dB | all corners |
-| bandwidth, low range (`bandwidth_low`) | at least 18 GHz | 30.5 GHz | slow_hot |
-| overshoot, high range (`overshoot_high`) | at most 10 % | 0.04 % | fast_cold |
-| overshoot, low range (`overshoot_low`) | at most 10 % | 1.5 % | fast_cold |
-| common-mode loop phase margin (`cmfb_phase_margin`) | at least 50 deg | 82 deg | fast_cold |
-| common mode after power-up (`startup`) | at most 60 mV | 6.2 mV | slow_hot |
+| step gain, high range, typical (`function_typical`) | 14.5 to 17.5 dB | 15.94 dB | typical |
+| step gain, high range (`function_corners`) | 14.5 to 17.5 dB | 15.29 to 16.17 dB | all corners |
+| AC gain, high range (`gain_high`) | 14.5 to 17.5 dB | 15.51 to 16.65 dB | all corners |
+| bandwidth, high range (`bandwidth_high`) | at least 10 GHz | 18.4 GHz | slow_hot |
+| AC gain, low range (`gain_low`) | 6.5 to 9.5 dB | 8.04 to 8.13 dB | all corners |
+| bandwidth, low range (`bandwidth_low`) | at least 18 GHz | 30.3 GHz | slow_hot |
+| overshoot, high range (`overshoot_high`) | at most 10 % | 0.39 % | slow_hot |
+| overshoot, low range (`overshoot_low`) | at most 10 % | 6.8 % | typical |
+| common-mode loop phase margin (`cmfb_phase_margin`) | at least 50 deg | 78 deg | fast_cold |
+| common mode after power-up (`startup`) | at most 60 mV | 9.7 mV | slow_hot |
 | largest npn13G2 VCE, step (`vce_max`) | at most 1.5 V | 1.40 V | fast_hot |
-| largest npn13G2 VCE, power-up (`vce_max_powerup`) | at most 1.5 V | 1.45 V | fast_cold |
-| offset yield, 40 seeds (`offset_yield`) | at least 0.95 | 0.875, unmet | slow_cold |
+| largest npn13G2 VCE, power-up (`vce_max_powerup`) | at most 1.5 V | 1.42 V | fast_cold |
+| offset yield, 40 seeds (`offset_yield`) | at least 0.95 | 0.825, unmet | slow_cold |
 | common-mode yield, 40 seeds (`cm_yield`) | at least 0.95 | 1.0 | slow_cold |
-| power (`power`) | at most 220 mW | 195.5 mW | typical |
-| model bandwidth error (`model_bandwidth`) | at most 10 % | not built | |
-| input return loss to 8 GHz (`input_return_loss`, stretch) | at least 10 dB | 21.8 dB | slow_hot |
-| noise figure at 5 GHz (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 9.5 dB | slow_hot |
+| power (`power`) | at most 220 mW | 196.8 mW | typical |
+| model bandwidth error (`model_bandwidth`, model) | at most 10 % | 1.9 % | slow_cold |
+| model high-range gain (`model_gain_high`, model) | 14.5 to 17.5 dB | 15.86 to 16.84 dB | all corners |
+| input return loss to 8 GHz (`input_return_loss`, stretch) | at least 10 dB | 14.5 dB | slow_hot |
+| noise figure at 5 GHz (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 10.3 dB | slow_hot |
+| step tail from 1 to 20 ns (`step_tail`, stretch) | at most 1 % | 0.76 % | fast_cold |
 
-The specification asks for gain, bandwidth and return loss on the extracted core. The core is not drawn yet, so those figures are schematic figures and the layout stands open. The offset yield misses its limit and the model is not built. Every open item is listed in `signoff/pending`, which CI prints.
+`signoff run signoff/elmtaper_core.toml` checks the drawn core alone and ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 18.4 GHz at slow_hot with the core extracted. The offset yield misses its limit after three recorded attempts (`doc/notes/offset-yield.md`), because the ladder's density is held by the CE and CB headroom at fast_hot and its unit count by the power limit. It is the one item in `signoff/pending`, which CI prints, and `signoff run` ends in SIGNOFF OPEN. The datasheet is `doc/datasheet.md`.
 
 ## Getting started
 

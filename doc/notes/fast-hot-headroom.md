@@ -2,7 +2,7 @@
 
 The tightest point of the design is the CE and CB pair at fast_hot (3.6 V, 125 C, fast transistors) at the negative peak of the 100 mV step in the high range. The input common mode is vcc, so the CE emitters sit three Vbe below the supply, while the common-mode loop holds the cascode collectors at 1.65 V plus the buffer's Vbe. The CE and CB share what is left, and the vcb divider sets the split. At fast_hot the supply is highest and every Vbe is lowest, so the share is smallest there. Any change of density moves four of those Vbe drops (EF1, EF2, CE and the buffer).
 
-The step bench prints the smallest CE and CB voltages as `vce_least_ce*` and `vce_least_cb*`. The figures below come from `signoff sim signoff/elmtaper.toml step_high --corner fast_hot` and the same at slow_cold, on the schematic. The AC gain comes from `ac_high` at the same corners.
+The step bench prints the smallest CE and CB voltages as `vce_least_ce*` and `vce_least_cb*`. The figures below come from `signoff sim signoff/elmtaper.toml step_high --corner fast_hot` and the same at slow_cold, on the schematic with estimated wire loads, at commit 0879b49 before the core was drawn. With the core extracted, `signoff run` gives a largest VCE of 1.40 V at fast_hot. The AC gain comes from `ac_high` at the same corners.
 
 | Quantity | fast_hot, first circuit | fast_hot, now | slow_cold, now |
 |---|---|---|---|

@@ -41,4 +41,4 @@ The Vbe error of a unit has an ideal part, nf Vt times the area draw, and a part
 - Halving their density at the same current would bring them to about 9 mV, but the followers, the CE and the buffer then leave the CE and CB pair about 120 mV less at fast_hot. The CB is already in soft saturation there, and no other part of the circuit can give that much back.
 - Doubling their units at the same density would cost another 16 mA a side, about 110 mW, against the 25 mW left under the 220 mW limit.
 
-So the offset row and the fast_hot headroom cannot both be met with this ladder within the power limit. The best figure is 37 of 40 on the CI seeds (attempt 2). The present circuit gives 35 of 40 there and about the same sigma over 200 seeds, and it is kept for its thermal tail and its crossings.
+So the offset row and the fast_hot headroom cannot both be met with this ladder within the power limit. The best figure is 37 of 40 on the CI seeds (attempt 2, schematic). The present circuit gives 35 of 40 there on the schematic and about the same sigma over 200 seeds, and it is kept for its thermal tail and its crossings. With the core drawn and extracted, `signoff run signoff/elmtaper.toml` gives 33 of 40 (0.825). The extracted core splits every MOS finger and load stripe into its own device with its own mismatch draw, so the 40 seeds fall differently, and 33 of 40 lies within the spread that 84 % gives over 40 runs.

@@ -13,10 +13,10 @@ The bench limits the time step to 20 ps. Against a 0.5 ps limit this moves the r
 | typical | 1.61 | 0.10 |
 | slow_cold | 1.97 | 0.29 |
 | slow_hot | 0.66 | -0.52 |
-| fast_hot | 0.65 | -0.43 |
-| fast_cold | 2.40 | 0.77 |
+| fast_hot | 0.65 | -0.44 |
+| fast_cold | 2.40 | 0.76 |
 
-The first column comes from `signoff sim signoff/elmtaper.toml step_tail --corner NAME` on the schematic netlists of commit dc48d08 (8 CE units a side, six buffer units). The second comes from `signoff run` of the present schematic (16 CE units a side, three buffer units). The tail now falls at the hot corners, where the followers and the buffer outweigh the CE pair. signoff would fail a tail that met the 1 % limit only by being negative, so a fall of more than 1 % would still show as a miss.
+The first column comes from `signoff sim signoff/elmtaper.toml step_tail --corner NAME` on the schematic netlists of commit dc48d08 (8 CE units a side, six buffer units). The second comes from `signoff run` of the present circuit (16 CE units a side, three buffer units), with the core extracted. The tail now falls at the hot corners, where the followers and the buffer outweigh the CE pair. signoff would fail a tail that met the 1 % limit only by being negative, so a fall of more than 1 % would still show as a miss.
 
 ## Step to 100 ns
 
