@@ -61,22 +61,22 @@ With one kind of device moved at a time at -40 C and 3.3 V, from the typical pro
 
 ## Present circuit
 
-The table below was printed by `make crossings` on the schematic netlists of the present circuit, with estimated wire loads and no extracted layout.
+The table below was printed by `make crossings` on the present circuit, with the core extracted from its drawn layout and the other blocks as schematics (`studies/crossings/crossings.toml` points the core at `build/layout/core.gds` as `signoff/elmtaper.toml` does). Three of the 60 runs found no operating point (step_high at rwcs_tfast_hot_low, cmfb_loop at rwcs_tfast_hot_high, ac_low at rbcs_tslow_hot_high). Their cells, marked (a), come from the run just before it, which differed only in the solver's gminfactor (3 instead of the default) and failed on all five operating-point benches at rbcs_tslow_cold_high instead. Where both runs converged they agree to five digits. The failing runs stay open in `signoff/pending`.
 
-| corner               | gain_high (dB) | bandwidth_high (GHz) | gain_low (dB) | bandwidth_low (GHz) | function_corners (dB) | overshoot_high (%) | vce_max (V) | overshoot_low (%) | vce_max_low (V) | cmfb_phase_margin (deg) | startup (mV) | vce_max_powerup (V) |
-| -------------------- | -------------- | -------------------- | ------------- | ------------------- | --------------------- | ------------------ | ----------- | ----------------- | --------------- | ----------------------- | ------------ | ------------------- |
-| slow_cold_low        | 16.64475       | 21.384               | 8.190596      | 40.63672            | 16.0894               | 0.0643117          | 1.36968     | 3.65828           | 1.18767         | 84.48641                | 6.41139      | 1.40438             |
-| fast_hot_low         | 15.63768       | 29.43829             | 8.132621      | 52.54626            | 15.4579               | 0.042763           | 1.11089     | 4.35132           | 0.953619        | 88.4817                 | 8.97435      | 1.12584             |
-| rwcs_tfast_cold_low  | 17.29154       | 25.82509             | 8.493059      | 54.74024            | 16.6904               | 0.058833           | 1.32448     | 5.55373           | 1.12628         | 82.40846                | 8.81019      | 1.41422             |
-| rwcs_tfast_cold_high | 17.32539       | 25.87838             | 8.505179      | 54.1081             | 16.7534               | 0.0502879          | 1.36947     | 4.62938           | 1.15423         | 77.9837                 | 6.60219      | 1.41464             |
-| rwcs_tfast_hot_low   | 16.28824       | 23.80049             | 8.417122      | 42.98026            | 16.0752               | 0.0604264          | 1.16584     | 4.31236           | 0.975603        | 93.95839                | 14.8377      | 1.11265             |
-| rwcs_tfast_hot_high  | 16.31044       | 22.98911             | 8.434453      | 40.70742            | 16.0273               | 0.025452           | 1.44964     | 2.84986           | 1.26326         | 84.2836                 | 5.45305      | 1.17872             |
-| rbcs_tslow_cold_low  | 15.95117       | 26.1663              | 7.824948      | 49.66165            | 15.5248               | 0.0142231          | 1.3425      | 3.65583           | 1.18859         | 83.82551                | 4.63675      | 1.41735             |
-| rbcs_tslow_cold_high | 15.9743        | 26.34701             | 7.834212      | 49.35179            | 15.5789               | 0.00662188         | 1.24931     | 2.92105           | 1.08221         | 80.75118                | 1.99421      | 1.41756             |
-| rbcs_tslow_hot_low   | 14.82426       | 24.22363             | 7.750698      | 39.74676            | 14.6497               | 0.0444931          | 1.10345     | 3.15701           | 0.976689        | 88.92253                | 5.53529      | 1.14251             |
-| rbcs_tslow_hot_high  | 14.82633       | 23.92827             | 7.757441      | 38.62588            | 14.6576               | 0.0481555          | 1.32753     | 2.05968           | 1.18727         | 85.80611                | 1.28939      | 1.14271             |
+| corner | gain_high (dB) | bandwidth_high (GHz) | gain_low (dB) | bandwidth_low (GHz) | function_corners (dB) | overshoot_high (%) | vce_max (V) | overshoot_low (%) | vce_max_low (V) | cmfb_phase_margin (deg) | startup (mV) | vce_max_powerup (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_low | 16.58349 | 20.30708 | 8.129375 | 37.8278 | 16.0322 | 0.138659 | 1.368 | 6.7491 | 1.19182 | 84.41395 | 6.2812 | 1.40476 |
+| fast_hot_low | 15.57495 | 25.45909 | 8.069909 | 43.29791 | 15.3954 | 0.321033 | 1.10927 | 6.53669 | 0.954617 | 88.28408 | 8.63508 | 1.12628 |
+| rwcs_tfast_cold_low | 17.23034 | 24.57562 | 8.431889 | 50.37871 | 16.6293 | 0.0990895 | 1.32247 | 8.04104 | 1.12913 | 82.3446 | 8.68081 | 1.4145 |
+| rwcs_tfast_cold_high | 17.2678 | 24.76657 | 8.447634 | 50.91009 | 16.6951 | 0.0689566 | 1.36745 | 7.2115 | 1.15615 | 78.01 | 6.50253 | 1.41492 |
+| rwcs_tfast_hot_low | 16.24331 | 21.97495 | 8.372233 | 38.63068 | 16.0305 (a) | 0.295573 (a) | 1.16421 (a) | 7.20111 | 0.977646 | 93.20635 | 14.331 | 1.11298 |
+| rwcs_tfast_hot_high | 16.26832 | 21.53117 | 8.39242 | 37.81391 | 15.9874 | 0.0234022 | 1.44798 | 5.823 | 1.26566 | 84.27747 (a) | 5.30794 | 1.17882 |
+| rbcs_tslow_cold_low | 15.86886 | 23.52607 | 7.742657 | 42.55544 | 15.4437 | 0.0723755 | 1.34062 | 6.22394 | 1.19103 | 83.77576 | 4.47345 | 1.41783 |
+| rbcs_tslow_cold_high | 15.89546 | 23.83197 | 7.755399 | 42.99952 | 15.4997 | 0.0110892 | 1.24689 | 5.58778 | 1.08365 | 80.80633 | 1.84516 | 1.41804 |
+| rbcs_tslow_hot_low | 14.76128 | 21.32225 | 7.687739 | 33.91401 | 14.5871 | 0.475924 | 1.10384 | 6.04512 | 0.980436 | 88.79556 | 5.24421 | 1.14309 |
+| rbcs_tslow_hot_high | 14.76534 | 21.31062 | 7.696504 (a) | 33.67026 (a) | 14.5969 | 0.265643 | 1.32576 | 5.11551 | 1.1892 | 85.84484 | 1.51251 | 1.14329 |
 
-Every figure meets its limit. The high-range gain spans 14.82 to 17.33 dB and the settled step gain 14.65 to 16.75 dB, so the closest margin is 0.15 dB at rbcs_tslow_hot. The largest overshoot is 5.6 % (low range, rwcs_tfast_cold_low), the least phase margin 78 deg, and the largest npn13G2 VCE 1.45 V (rwcs_tfast_hot_high, step).
+Every figure meets its limit. The high-range gain spans 14.76 to 17.27 dB and the settled step gain 14.59 to 16.70 dB, so the closest margin is 0.09 dB at rbcs_tslow_hot. The largest overshoot is 8.0 % (low range, rwcs_tfast_cold_low), the least phase margin 78 deg, and the largest npn13G2 VCE 1.45 V (rwcs_tfast_hot_high, step).
 
 ## First run
 

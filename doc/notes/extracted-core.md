@@ -24,4 +24,4 @@ The schematic of the core carried estimated wire loads of 4 to 10 fF a net. The 
 
 **Cause.** A dummy unit with all its terminals on one net leaves its internal base and emitter nodes held only by gmin, and ngspice reported the matrix singular there. Removing the dummies from the extracted netlist made every case converge. The mismatch runs stopped for a second reason: the `.nodeset` that had been added to the fixture for the operating point is taken as initial conditions by a run with `uic`.
 
-**Fix.** The solver takes gmin=1e-11 and rshunt=1e12, which leave every figure unchanged to five digits. The nodeset moved to `benches/nodeset.inc`, which only the benches that need an operating point include.
+**Fix.** The solver takes gmin=1e-11 and rshunt=1e12, which leave every figure unchanged to five digits. A gminfactor of 3, set earlier for one fast_hot operating point of the schematic, made every operating point at one crossing corner (rbcs_tslow_cold_high) fail with the core extracted, and it was dropped. Without it, every case above converges. The nodeset moved to `benches/nodeset.inc`, which only the benches that need an operating point include.
