@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 | noise figure at 5 GHz (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 10.3 dB | slow_hot |
 | step tail from 1 to 20 ns (`step_tail`, stretch) | at most 1 % | 0.76 % | fast_cold |
 
-`signoff run signoff/elmtaper_core.toml` checks the drawn core alone and ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 18.4 GHz at slow_hot with the core extracted. The offset yield misses its limit after three recorded attempts (`doc/notes/offset-yield.md`), because the ladder's density is held by the CE and CB headroom at fast_hot and its unit count by the power limit. It is the one item in `signoff/pending`, which CI prints, and `signoff run` ends in SIGNOFF OPEN. The datasheet is `doc/datasheet.md`.
+`signoff run signoff/elmtaper_core.toml` checks the drawn core alone and ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 18.4 GHz at slow_hot with the core extracted. The offset yield misses its limit after three recorded attempts (`doc/notes/offset-yield.md`), because the ladder's density is held by the CE and CB headroom at fast_hot and its unit count by the power limit. It stands in `signoff/pending`, which CI prints, and `signoff run` ends in SIGNOFF OPEN. The list also holds three crossing runs (outside CI) that found no operating point. The datasheet is `doc/datasheet.md`.
 
 ## Getting started
 
