@@ -133,12 +133,12 @@ The eye study drives elmtaper with PRBS7 NRZ at 20 GBd (a unit interval of 50 ps
 
 | Command | Netlist | Range | Corner | Height (% of swing) | Width (% of UI) | Swing (mV) | Sampling delay (ps) |
 |---|---|---|---|---:|---:|---:|---:|
-| `make eye` | model | high | typical | 99.98 | 99.96 | 649.3 | 19.7 |
-| `make eye` | model | low | typical | 99.82 | 99.88 | 254.9 | 14.4 |
-| `make eye` | model | high | slow_hot | 99.85 | 99.85 | 602.9 | 23.7 |
-| `make eye` | model | low | slow_hot | 99.76 | 99.72 | 255.0 | 17.7 |
-| `make eye-transistors` | model | high | typical | 99.98 | 99.96 | 649.3 | 19.7 |
-| `make eye-transistors` | extracted | high | typical | 99.92 | 99.94 | 644.1 | 25.2 |
+| `make eye` | model | high | typical | 99.96 | 99.95 | 649.3 | 19.1 |
+| `make eye` | model | low | typical | 99.82 | 99.89 | 255.1 | 15.4 |
+| `make eye` | model | high | slow_hot | 99.68 | 99.85 | 602.9 | 22.7 |
+| `make eye` | model | low | slow_hot | 99.72 | 99.79 | 255.3 | 18.6 |
+| `make eye-transistors` | model | high | typical | 99.96 | 99.95 | 649.3 | 19.1 |
+| `make eye-transistors` | extracted | high | typical | 99.92 | 99.94 | 644.1 | 25.3 |
 
 ![Eye, model, high range, typical](img/eye_high_typical.png)
 
@@ -146,4 +146,4 @@ The eye of the model in the high range at typical, from `make eye`.
 
 ## Open items
 
-The rows marked unmet in the electrical characteristics are open, and the notes under the table give what is recorded about them. The low range misses the overshoot limit with the core extracted, and the step curve shows the ringing. The model reproduces it, and its low-range eye at 20 GBd is still open at the sampling instant (`make eye`), because the ringing has died out by then. You should allow for it if anything between elmtaper and the samplers can clip. The offset yield is out of reach, so the receiver must expect an untrimmed output offset above 30 mV on some parts at slow_cold and remove it downstream.
+The rows marked unmet in the electrical characteristics are open, and the notes under the table give what is recorded about them. The offset yield is out of reach, so the receiver must expect an untrimmed output offset above 30 mV on some parts at slow_cold and remove it downstream.

@@ -59,17 +59,17 @@ The model bench gave these high-range bandwidths on transistors, so slow_hot is 
 
 | Command | Netlist | Range | Corner | Height (% of swing) | Width (% of UI) | Swing (mV) | Sampling delay (ps) |
 |---|---|---|---|---:|---:|---:|---:|
-| `make eye` | model | high | typical | 99.98 | 99.96 | 649.3 | 19.7 |
-| `make eye` | model | low | typical | 99.82 | 99.88 | 254.9 | 14.4 |
-| `make eye` | model | high | slow_hot | 99.85 | 99.85 | 602.9 | 23.7 |
-| `make eye` | model | low | slow_hot | 99.76 | 99.72 | 255.0 | 17.7 |
-| `make eye-transistors` | model | high | typical | 99.98 | 99.96 | 649.3 | 19.7 |
-| `make eye-transistors` | extracted transistors | high | typical | 99.92 | 99.94 | 644.1 | 25.2 |
+| `make eye` | model | high | typical | 99.96 | 99.95 | 649.3 | 19.1 |
+| `make eye` | model | low | typical | 99.82 | 99.89 | 255.1 | 15.4 |
+| `make eye` | model | high | slow_hot | 99.68 | 99.85 | 602.9 | 22.7 |
+| `make eye` | model | low | slow_hot | 99.72 | 99.79 | 255.3 | 18.6 |
+| `make eye-transistors` | model | high | typical | 99.96 | 99.95 | 649.3 | 19.1 |
+| `make eye-transistors` | extracted transistors | high | typical | 99.92 | 99.94 | 644.1 | 25.3 |
 
 The sampling delay is the time from the middle of a sent symbol at the source to the sampling instant. The swing is the settled differential output for the 100 mV input swing.
 
-At 20 GBd the eye is open to within 0.3 % in height and width in every case, so the amplifier's settling leaves almost no intersymbol interference at the centre of the eye. In the high range at typical the model and the extracted transistors agree within 0.06 points in height and 0.02 points in width, and the model's swing is 0.8 % larger. The model has no pure delay, so its eye arrives about 5.5 ps earlier than that of the transistors.
+At 20 GBd the eye is open to within 0.4 % in height and width in every case, so the amplifier's settling leaves almost no intersymbol interference at the centre of the eye. In the high range at typical the model and the extracted transistors agree within 0.04 points in height and 0.01 points in width, and the model's swing is 0.8 % larger. The model has no pure delay, so its eye arrives about 6 ps earlier than that of the transistors.
 
-In the low range the model overshoots by about 28 % of the swing at typical and 24 % at slow_hot. The transistors do the same with the extracted core, as `step_low` shows 25.9 % at typical, above the 10 % limit of `overshoot_low`. The overshoot has died out by the sampling instant, so the low-range eye stays open.
+In the low range the extracted transistors overshoot a step by at most 6.8 % (`overshoot_low` of `signoff run`), and the ringing has died out by the sampling instant.
 
 ![Eye of the model, high range, typical](../img/eye_high_typical.png)
