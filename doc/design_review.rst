@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. Figures are from the schematic runs of ``signoff run signoff/elmtaper.toml``.
+The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. R9 to R14 come from the review of the first circuit, and L1 and L2 from the extraction of the drawn core. Unless a row says otherwise, figures are from ``signoff run signoff/elmtaper.toml`` with the core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R1
      - Mismatch at slow_cold, high range, with 8, 6 and 8 units at 1 mA a unit: far more than 2 of 40 runs miss 30 mV of offset.
      - Serious
-     - More units at lower density. The one-unit study found the Vbe error of a unit to be about a tenth of the review's estimate (3.1 mV at 0.3 mA, slow_cold), and the density was set at 0.6 mA by headroom with 15, 12 and 8 units. The row still misses (35 of 40) and is open.
+     - More units at lower density. The one-unit study found the Vbe error of a unit to be about a tenth of the review's estimate (3.1 mV at 0.3 mA, slow_cold), and the followers run at 0.6 mA a unit with 15 and 12 units, set by headroom. The row still misses and is open (see R9).
      - ``offset_yield``, ``make density``
    * - R2
      - Typical, high range: the gain equation without the emitter resistance and high injection puts the step gain under 14.5 dB.
@@ -25,7 +25,7 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R3
      - fast_hot against slow_cold: the high-range gain spread exceeds the 3 dB window with a constant CE current and a drifting switch.
      - Serious
-     - PTAT CE current from a Widlar cell fed by iref, a 300 um switch whose share of the degeneration is small. The step gain spans 15.1 to 16.3 dB.
+     - PTAT CE current from a Widlar cell fed by iref, and a 400 um switch whose share of the degeneration is small. The step gain spans 15.29 to 16.17 dB.
      - ``gain_high``, ``function_corners``
    * - R4
      - slow_cold: a PMOS feeding the load is in triode and the common-mode loop gain falls under 10 dB.
@@ -35,12 +35,12 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R5
      - fast_hot, negative peak of the step: a CB biased at vcc minus a fixed voltage saturates.
      - Serious
-     - vcb from a 0.75 vcc divider and a CB of 6 units. The CB keeps 0.29 V at that peak and the step gain is 0.2 dB under the AC gain.
+     - vcb from a 0.757 vcc divider and a CB of 6 units. The CB keeps 0.29 V at that peak and the step gain is 0.2 dB under the AC gain.
      - ``function_corners``, ``overshoot_high``, ``vce_max``
    * - R6
      - Slow corners, low range: sink and switch capacitance at the CE emitters puts a zero in band, with peaking and overshoot.
      - Serious
-     - CE sinks of npn13G2 units with rppd emitter resistors. The low-range overshoot is at most 1.5 %.
+     - CE sinks of npn13G2 units with rppd emitter resistors. The low-range overshoot is at most 6.8 % (see L1 for the drawn core's wiring on these nodes).
      - ``overshoot_low``, ``peaking_db`` of ``ac_low``
    * - R7
      - Typical: one shared sink bias makes every sink as wide as the CE sinks and loads the outputs.
@@ -50,7 +50,7 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R8
      - Typical, step: the output buffer rings on its own into the sampler.
      - Minor
-     - The collector pole stays below the buffer resonance. AC peaking in the high range is 0.003 dB at typical.
+     - The collector pole stays below the buffer resonance. The high-range overshoot is at most 0.39 %.
      - ``overshoot_high``, ``overshoot_low``, ``peaking_db``
    * - S1
      - fast_hot, 3.6 V: the CE sinks would exceed 1.5 V during power-up if vcc settled before iref or the PTAT cell.
