@@ -30,9 +30,9 @@ fT peaks near 2 mA/unit and falls beyond it. At low density dVbe approaches the 
 
 ## Chosen density
 
-The followers and the CE stage run at about 0.6 mA/unit, with 15, 12 and 8 units a side for EF1, EF2 and CE. At this density fT is about 255 GHz and the per-unit Vbe error is about 4.2 mV at slow_cold. The table alone would have kept 0.3 mA/unit, because offset favours low density. The choice was set by headroom instead. At fast_hot the CE and CB share the space between three input Vbe drops below 3.6 V and the cascode collectors at 1.65 V plus the buffer Vbe, so every millivolt of Vbe counts there. Running at 0.6 mA/unit raises each Vbe by about 30 mV over 0.3 mA/unit, which gives the CE and CB about 0.1 V more at fast_hot. It also halves the unit count and the wiring capacitance. At slow_cold the CE sinks still keep about 0.49 V.
+The followers run at about 0.6 mA/unit, with 15 and 12 units a side for EF1 and EF2. At this density fT is about 255 GHz and the per-unit Vbe error is about 4.2 mV at slow_cold. The table alone would have kept 0.3 mA/unit, because offset favours low density. The choice was set by headroom instead. At fast_hot the CE and CB share the space between three input Vbe drops below 3.6 V and the cascode collectors at 1.65 V plus the buffer Vbe, so every millivolt of Vbe counts there (see the note on fast_hot headroom).
 
-The price is offset. The mismatch bench at slow_cold (`signoff run signoff/elmtaper.toml`, schematic, 40 seeds) gives an output offset sigma near 21 mV in the high range, and 35 of 40 runs stay within 30 mV, where 38 are needed. The cause and the next step are in the note on the offset yield.
+The CE pair runs at half that density, 16 units a side at about 0.25 mA/unit at 27 C, which halves each unit's self-heating and its share of the offset. The output buffer runs three units at about 1.7 mA/unit, whose higher Vbe gives back the headroom that the CE's lower Vbe takes. The price of the followers' density is offset, and the offset row stays open (see the note on the offset yield).
 
 ## Tests
 
