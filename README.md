@@ -52,6 +52,10 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 
 `signoff run signoff/elmtaper_core.toml` checks the drawn core alone and ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 18.4 GHz at slow_hot with the core extracted. The offset yield misses its limit after three recorded attempts (`doc/notes/offset-yield.md`), because the ladder's density is held by the CE and CB headroom at fast_hot and its unit count by the power limit. It stands in `signoff/pending`, which CI prints, and `signoff run` ends in SIGNOFF OPEN. The list also holds three crossing runs (outside CI) that found no operating point. The datasheet is `doc/datasheet.md`.
 
+![Drawn core, rendered by make picture](doc/img/core_layout.png)
+
+The drawn ladder and cascode core, 140 x 126 um, with the ladder below and the cascode above (`doc/notes/core-layout.md`).
+
 ## Getting started
 
 You need the tools listed below on the machine. Two commands do the rest:
