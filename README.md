@@ -54,7 +54,7 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 
 ![Drawn core, rendered by make picture](doc/img/core_layout.png)
 
-The drawn ladder and cascode core, 140 x 126 um, with the ladder below and the cascode above (`doc/notes/core-layout.md`).
+The drawn ladder and cascode core, 140 x 122 um (17,034 um2), with the ladder below and the cascode above (`doc/notes/core-layout.md`).
 
 ## Getting started
 
