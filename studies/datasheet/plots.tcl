@@ -21,21 +21,7 @@ proc progress {text} {
     flush stdout
 }
 
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts files.tcl]
 
 # Run benches at some corners in one folder and check every run printed figures
 proc simulate {name benches corners} {

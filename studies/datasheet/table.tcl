@@ -46,21 +46,7 @@ proc progress {text} {
     flush stdout
 }
 
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts files.tcl]
 
 # Read the [[spec]] rows of a configuration and its included limits, in signoff's order
 proc spec_rows {config} {

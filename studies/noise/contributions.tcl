@@ -28,15 +28,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root scripts files.tcl]
 
 # Map each subcircuit's instances to what they instantiate
 proc instances {text} {

@@ -31,21 +31,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts files.tcl]
 
 proc group_of {cell name} {
     foreach {group owner pattern} $::groups {
