@@ -21,9 +21,9 @@ T {Half of Ra, 11 ohm,
 four stripes of l = 2 um
 like Rb, so that the
 heads track} -420 -380 0 0 0.2 0.2 {}
-T {One sink per CE unit,
-each with its own
-emitter resistor} -620 -210 0 0 0.2 0.2 {}
+T {8 sinks, one per two
+CE units, each with its
+own emitter resistor} -620 -210 0 0 0.2 0.2 {}
 T {270 ohm, 135 mV at 0.5 mA,
 equal to the bias_ce
 reference resistor} -420 -180 0 0 0.2 0.2 {}
@@ -54,9 +54,9 @@ T {Half of Ra, 11 ohm,
 four stripes of l = 2 um
 like Rb, so that the
 heads track} 420 -380 0 1 0.2 0.2 {}
-T {One sink per CE unit,
-each with its own
-emitter resistor} 620 -210 0 1 0.2 0.2 {}
+T {8 sinks, one per two
+CE units, each with its
+own emitter resistor} 620 -210 0 1 0.2 0.2 {}
 T {270 ohm, 135 mV at 0.5 mA,
 equal to the bias_ce
 reference resistor} 420 -180 0 1 0.2 0.2 {}
@@ -74,8 +74,8 @@ CB unit, 55 um2 in all} 620 250 0 1 0.2 0.2 {}
 T {Rb, about 71 ohm,
 sets the low range} -140 -290 0 0 0.2 0.2 {}
 T {Range switch, 400 um,
-Ron a tenth of the
-high-range degeneration} 40 -290 0 0 0.2 0.2 {}
+Ron about 5 ohm, wide
+enough for the crossings} 40 -290 0 0 0.2 0.2 {}
 C {iopin.sym} -1000 -1100 0 1 {name=p1 lab=inp}
 C {iopin.sym} -1000 -1070 0 1 {name=p2 lab=inn}
 C {iopin.sym} -1000 -1040 0 1 {name=p3 lab=cp}

@@ -14,15 +14,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root scripts files.tcl]
 
 # Group kit devices by cell and instance name
 # Each group keeps its mismatch, every other instance gets mm_ok=0.

@@ -20,7 +20,7 @@ The p and n halves mirror each other about the vertical axis, the p side on the 
 - EF1 is a row of 16 and a row of 14 units, EF2 two rows of 12, the CE two rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order with a dummy unit at each end. The EF rows alternate ABBA and BAAB. The sink row and both CE rows all run ABBA, so each of their columns belongs to one side, and a sink sits right under the two CE units whose current it takes. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
 - With 15 EF1 units a side over rows of 16 and 14, the two EF1 centroids sit 0.19 um to either side of the axis. Every other pair is balanced exactly.
 - An ABBA row maps A onto A when it is mirrored, so the two sides' base and emitter tracks in a shared row lie at two heights. Alternate rows swap the heights, so both sides run the same lengths.
-- The load stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The four Ra stripes of a side are stacked as alternate mirror images that share their heads, between two dummies. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
+- The load stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The four Ra stripes of a side are stacked as alternate mirror images that share their heads, between two dummies. This departs from drawing them side by side in one orientation, because the shared heads need 5 connection bars instead of 8, which takes wiring off sp and mp. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
 - The switch sits on the axis between mp and mn. Rb stands upright beside its left end.
 
 ## Ports
