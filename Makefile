@@ -9,7 +9,7 @@ BENCHES := $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name = "\(.*\)"/\1/p' sign
 
 .PHONY: all netlist model layout picture test unit-test signoff density crossings noise-contributions tail-study offset-contributions eye eye-transistors datasheet clean
 
-all: netlist model
+all: netlist layout model
 	@test -n "$(BENCHES)" || { echo "no benches in signoff/elmtaper.toml"; exit 1; }
 	for bench in $(BENCHES); do \
 		signoff sim signoff/elmtaper.toml $$bench --corner typical --samples 0 || exit 1; \
