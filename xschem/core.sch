@@ -6,29 +6,29 @@ S {}
 E {}
 T {Amplifier core} -1020 -1200 0 0 0.5 0.5 {}
 T {Side p} -700 -1010 0 0 0.2 0.2 {}
-T {15 units at 0.6 mA,
-9 mA in all} -620 -850 0 0 0.2 0.2 {}
+T {36 units at 0.25 mA,
+low density for offset} -620 -850 0 0 0.2 0.2 {}
 T {9 mA sink,
 90 x bias_f reference} -420 -790 0 0 0.2 0.2 {}
-T {12 units, fewer than the
+T {30 units, fewer than the
 first follower, same density} -620 -630 0 0 0.2 0.2 {}
 T {7.2 mA sink,
 72 x bias_f reference} -420 -570 0 0 0.2 0.2 {}
-T {16 units, 0.25 mA each
-at 27 C, to spread
-their heat} -620 -410 0 0 0.2 0.2 {}
-T {Half of Ra, 11 ohm,
+T {32 units, 0.14 mA each
+at 27 C, for offset
+and self-heating} -620 -410 0 0 0.2 0.2 {}
+T {Half of Ra, 12 ohm,
 four stripes of l = 2 um
 like Rb, so that the
 heads track} -420 -380 0 0 0.2 0.2 {}
-T {8 sinks, one per two
+T {8 sinks, one per four
 CE units, each with its
 own emitter resistor} -620 -210 0 0 0.2 0.2 {}
 T {270 ohm, 135 mV at 0.5 mA,
 equal to the bias_ce
 reference resistor} -420 -180 0 0 0.2 0.2 {}
 T {6 units. At the fast_hot
-step peak they keep 0.29 V,
+step peak they keep 0.26 V,
 in soft saturation.
 The collector goes to cn
 on purpose.} -620 10 0 0 0.2 0.2 {}
@@ -39,29 +39,29 @@ T {150 ohm load as six
 stripes, one over each
 CB unit, 55 um2 in all} -620 250 0 0 0.2 0.2 {}
 T {Side n} 700 -1010 0 1 0.2 0.2 {}
-T {15 units at 0.6 mA,
-9 mA in all} 620 -850 0 1 0.2 0.2 {}
+T {36 units at 0.25 mA,
+low density for offset} 620 -850 0 1 0.2 0.2 {}
 T {9 mA sink,
 90 x bias_f reference} 420 -790 0 1 0.2 0.2 {}
-T {12 units, fewer than the
+T {30 units, fewer than the
 first follower, same density} 620 -630 0 1 0.2 0.2 {}
 T {7.2 mA sink,
 72 x bias_f reference} 420 -570 0 1 0.2 0.2 {}
-T {16 units, 0.25 mA each
-at 27 C, to spread
-their heat} 620 -410 0 1 0.2 0.2 {}
-T {Half of Ra, 11 ohm,
+T {32 units, 0.14 mA each
+at 27 C, for offset
+and self-heating} 620 -410 0 1 0.2 0.2 {}
+T {Half of Ra, 12 ohm,
 four stripes of l = 2 um
 like Rb, so that the
 heads track} 420 -380 0 1 0.2 0.2 {}
-T {8 sinks, one per two
+T {8 sinks, one per four
 CE units, each with its
 own emitter resistor} 620 -210 0 1 0.2 0.2 {}
 T {270 ohm, 135 mV at 0.5 mA,
 equal to the bias_ce
 reference resistor} 420 -180 0 1 0.2 0.2 {}
 T {6 units. At the fast_hot
-step peak they keep 0.29 V,
+step peak they keep 0.26 V,
 in soft saturation.
 The collector goes to cp
 on purpose.} 620 10 0 1 0.2 0.2 {}
@@ -88,7 +88,7 @@ C {iopin.sym} -1000 -860 0 1 {name=p9 lab=bias_ce}
 C {iopin.sym} -1000 -830 0 1 {name=p10 lab=cmfb_ctl}
 C {iopin.sym} -1000 -800 0 1 {name=p11 lab=gain_high}
 C {iopin.sym} -1000 -770 0 1 {name=p12 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -600 -900 0 0 {name=QEF1p[14:0]
+C {sg13g2_pr/npn13G2.sym} -600 -900 0 0 {name=QEF1p[35:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -111,7 +111,7 @@ C {lab_pin.sym} -380 -870 0 1 {name=l5 lab=e1p}
 C {lab_pin.sym} -420 -840 0 0 {name=l6 lab=bias_f}
 C {lab_pin.sym} -380 -810 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} -380 -840 0 1 {name=l8 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -600 -680 0 0 {name=QEF2p[11:0]
+C {sg13g2_pr/npn13G2.sym} -600 -680 0 0 {name=QEF2p[29:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -134,7 +134,7 @@ C {lab_pin.sym} -380 -650 0 1 {name=l13 lab=e2p}
 C {lab_pin.sym} -420 -620 0 0 {name=l14 lab=bias_f}
 C {lab_pin.sym} -380 -590 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} -380 -620 0 1 {name=l16 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -600 -460 0 0 {name=QCEp[15:0]
+C {sg13g2_pr/npn13G2.sym} -600 -460 0 0 {name=QCEp[31:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -144,7 +144,7 @@ C {lab_pin.sym} -620 -460 0 0 {name=l18 lab=e2p}
 C {lab_pin.sym} -580 -430 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -580 -460 0 1 {name=l20 lab=gnd}
 C {sg13g2_pr/rppd.sym} -400 -430 0 0 {name=RAp[3:0]
-w=13.72u
+w=12.4u
 l=2u
 model=rppd
 body=gnd
@@ -208,7 +208,7 @@ m=1
 }
 C {lab_pin.sym} -600 170 0 1 {name=l37 lab=vcc}
 C {lab_pin.sym} -600 230 0 1 {name=l38 lab=cn}
-C {sg13g2_pr/npn13G2.sym} 600 -900 0 1 {name=QEF1n[14:0]
+C {sg13g2_pr/npn13G2.sym} 600 -900 0 1 {name=QEF1n[35:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -231,7 +231,7 @@ C {lab_pin.sym} 380 -870 0 0 {name=l57 lab=e1n}
 C {lab_pin.sym} 420 -840 0 1 {name=l58 lab=bias_f}
 C {lab_pin.sym} 380 -810 0 0 {name=l59 lab=gnd}
 C {lab_pin.sym} 380 -840 0 0 {name=l60 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 600 -680 0 1 {name=QEF2n[11:0]
+C {sg13g2_pr/npn13G2.sym} 600 -680 0 1 {name=QEF2n[29:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -254,7 +254,7 @@ C {lab_pin.sym} 380 -650 0 0 {name=l65 lab=e2n}
 C {lab_pin.sym} 420 -620 0 1 {name=l66 lab=bias_f}
 C {lab_pin.sym} 380 -590 0 0 {name=l67 lab=gnd}
 C {lab_pin.sym} 380 -620 0 0 {name=l68 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 600 -460 0 1 {name=QCEn[15:0]
+C {sg13g2_pr/npn13G2.sym} 600 -460 0 1 {name=QCEn[31:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -264,7 +264,7 @@ C {lab_pin.sym} 620 -460 0 1 {name=l70 lab=e2n}
 C {lab_pin.sym} 580 -430 0 0 {name=l71 lab=sn}
 C {lab_pin.sym} 580 -460 0 0 {name=l72 lab=gnd}
 C {sg13g2_pr/rppd.sym} 400 -430 0 1 {name=RAn[3:0]
-w=13.72u
+w=12.4u
 l=2u
 model=rppd
 body=gnd

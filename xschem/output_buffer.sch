@@ -7,14 +7,14 @@ E {}
 T {Output buffer} -300 -240 0 0 0.5 0.5 {}
 T {The follower units stay separate instances
 so that each one draws its own mismatch.} 0 -160 0 0 0.2 0.2 {}
-T {Three units at
-1.67 mA each} -30 50 0 0 0.2 0.2 {}
+T {Six units at
+0.83 mA each} -30 50 0 0 0.2 0.2 {}
 T {5 mA sink,
 50 x the bias_f
 reference} -30 250 0 0 0.2 0.2 {}
 T {Wire load} 130 150 0 0 0.2 0.2 {}
-T {Three units at
-1.67 mA each} 370 50 0 0 0.2 0.2 {}
+T {Six units at
+0.83 mA each} 370 50 0 0 0.2 0.2 {}
 T {5 mA sink,
 50 x the bias_f
 reference} 370 250 0 0 0.2 0.2 {}
@@ -26,7 +26,7 @@ C {iopin.sym} -280 -90 0 1 {name=p4 lab=outn}
 C {iopin.sym} -280 -60 0 1 {name=p5 lab=rail}
 C {iopin.sym} -280 -30 0 1 {name=p6 lab=bias_f}
 C {iopin.sym} -280 0 0 1 {name=p7 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QBFp[2:0]
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QBFp[5:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 200 0 1 {name=l8 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 160 100 0 0 {name=CW_outp model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 160 70 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 160 130 0 1 {name=l10 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QBFn[2:0]
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QBFn[5:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
