@@ -1,8 +1,8 @@
 # Ladder and cascode core
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ladder_top 43.0
-set cascode_y 47.0
+set ladder_top 80.26
+set cascode_y 84.26
 
 # Paint one rectangle in um
 proc rect {layer x1 y1 x2 y2} {
@@ -39,10 +39,10 @@ foreach {x1 x2} {-21 -19 19 21 -1 1 -61 -59 59 61} {
 pin inp metal3 -70 14.8 -68 15.8
 pin inn metal3 68 14.8 70 15.8
 pin bias_f metal4 -1 0 1 1
-pin rail metal5 -70 25.01 -68 41.9
-pin rail metal5 68 25.01 70 41.9
-pin vcc metal5 -70 8.2 -68 24.41
-pin vcc metal5 68 8.2 70 24.41
+pin rail metal5 -70 49.85 -68 79.16
+pin rail metal5 68 49.85 70 79.16
+pin vcc metal5 -70 8.2 -68 49.25
+pin vcc metal5 68 8.2 70 49.25
 pin gnd metal3 -61 0 61 3.2
 
 # Ports of the cascode

@@ -5,14 +5,19 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set pitch_x 5.8
 
 # Row origins at the 6.21 um pitch, and the top edge
-set row_y {14.5 20.71 26.92 33.13}
-set top 43.0
+set row_y {}
+for {set row 0} {$row < 10} {incr row} {
+    lappend row_y [expr {14.5 + 6.21 * $row}]
+}
+set top [expr {[lindex $row_y end] + 9.87}]
 
-# TopMetal1 emitter bands between the two rows of a stage, one for each side
+# TopMetal1 emitter bands between the two rows of a pair, one for each side
+# The bands are drawn at TopMetal1's minimum width, which is ample for the
+# 3.8 mA at their ends and keeps their capacitance to the planes down.
 set row_pitch [expr {[lindex $row_y 1] - [lindex $row_y 0]}]
 set band_low 1.3
 set band_high [expr {$row_pitch - $band_low}]
-set band_half 0.98
+set band_half 0.82
 set islands {}
 
 # Sink placement, n side (the p side is its mirror image)
@@ -40,13 +45,14 @@ set inp_y 15.3
 
 # Supply planes on metal5
 set plane_bottom 8.2
-set vcc_top [expr {[lindex $row_y 1] + 3.7}]
+set vcc_top [expr {[lindex $row_y 5] + 3.7}]
 set rail_bottom [expr {$vcc_top + 0.6}]
 set plane_top [expr {$top - 1.1}]
 
 # Paint one rectangle in um, corners in any order
 proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -97,12 +103,15 @@ proc stack_pair {from to x1 y1 x2 y2} {
 # Open the metal5 planes round a via box before a stack passes through
 # The 0.3 um margin clears Mn.e beside the grown metal5 of the stack.
 proc hole {x1 y1 x2 y2} {
-    box [expr {$x1 - 0.35}]um [expr {$y1 - 0.31}]um [expr {$x2 + 0.35}]um [expr {$y2 + 0.31}]um
+    box [format %.3fum [expr {$x1 - 0.35}]] [format %.3fum [expr {$y1 - 0.31}]] \
+        [format %.3fum [expr {$x2 + 0.35}]] [format %.3fum [expr {$y2 + 0.31}]]
     erase metal5
 }
 
 # Place a cell with its origin at x y
 proc place {cell x y {orientation ""}} {
+    set x [format %.3f $x]
+    set y [format %.3f $y]
     box ${x}um ${y}um ${x}um ${y}um
     if {$orientation eq ""} {
         getcell $cell child 0 0
@@ -122,14 +131,16 @@ proc pin {name layer x1 y1 x2 y2} {
 # Flip is 1 for a row with its collectors up and -1 for one turned over. The
 # tracks argument gives each kind's base track on the base side of the units,
 # and the risers argument the height of its emitter band above the row origin
-# and the riser's offset in x. The reach arguments give how far the base
-# tracks run on their own side and on the far side. The TopMetal1 stacks are
-# only listed here, and are drawn once every row has opened its holes in metal5.
-proc unit_row {y flip kinds tracks risers base_reach base_via} {
+# and the riser's offset in x. The reach argument gives how far the base
+# tracks run on their own side, and on the far side they stop just past the
+# last unit. The TopMetal1 stacks are only listed here, and are drawn once every
+# row has opened its holes in metal5.
+proc unit_row {y flip kinds tracks risers reach base_via} {
     global pitch_x gnd_x islands
     set count [llength $kinds]
     set first [expr {-($count - 1) * $pitch_x / 2}]
     set last [expr {-$first}]
+    set far [expr {$last - $pitch_x + 0.6}]
 
     # Place the units, mirrored left of the axis
     for {set index 0} {$index < $count} {incr index} {
@@ -167,7 +178,7 @@ proc unit_row {y flip kinds tracks risers base_reach base_via} {
         # Drop the base to its metal3 track
         set base [expr {$y - $flip * [dict get $tracks $kind]}]
         via via1 metal1 metal2 [expr {$x - 0.8}] [expr {$y - $flip * 1.24}] [expr {$x + 0.8}] [expr {$y - $flip * 1.04}]
-        rect metal2 [expr {$x - 0.2}] [expr {$base - $flip * 0.15}] [expr {$x + 0.2}] [expr {$y - $flip * 1.04}]
+        rect metal2 [expr {$x - 0.25}] [expr {$base - $flip * 0.15}] [expr {$x + 0.25}] [expr {$y - $flip * 1.04}]
         via via2 metal2 metal3 [expr {$x - 0.2}] [expr {$base - 0.1}] [expr {$x + 0.2}] [expr {$base + 0.1}]
 
         # Lift the emitter to metal4 and run it to its band
@@ -184,9 +195,8 @@ proc unit_row {y flip kinds tracks risers base_reach base_via} {
     # Lay the base tracks, side A leaving on the left and side B on the right
     foreach kind {A B} sign {-1 1} {
         set base [expr {$y - $flip * [dict get $tracks $kind]}]
-        lassign $base_reach own far
-        set x1 [expr {$sign < 0 ? -$own : -$far}]
-        set x2 [expr {$sign < 0 ? $far : $own}]
+        set x1 [expr {$sign < 0 ? -$reach : -$far}]
+        set x2 [expr {$sign < 0 ? $far : $reach}]
         rect metal3 $x1 [expr {$base - 0.15}] $x2 [expr {$base + 0.15}]
 
         # Join the base tracks to the side channel
@@ -203,12 +213,14 @@ proc unit_row {y flip kinds tracks risers base_reach base_via} {
 }
 
 # Lay the two emitter bands of a pair of rows, side A's from the left
-# Every band runs to 1.7 um short of the other side's vertical, so both sides
-# carry the same TopMetal1.
-proc bands {y column} {
-    global band_low band_high band_half
-    set far [expr {$column - 3.7}]
-    foreach rise [list $band_low $band_high] sign {-1 1} {
+# The order argument names the kind of the lower band first. Each band stops
+# 2.5 um past the last unit on the far side, which clears the TopVia1 of a
+# riser moved aside and keeps both sides' TopMetal1 equal.
+proc bands {y column count order} {
+    global band_low band_high band_half pitch_x
+    set far [expr {($count - 3) * $pitch_x / 2 + 2.5}]
+    foreach rise [list $band_low $band_high] kind $order {
+        set sign [expr {$kind eq "A" ? -1 : 1}]
         set band [expr {$y + $rise}]
         set x1 [expr {$sign < 0 ? -$column : -$far}]
         set x2 [expr {$sign < 0 ? $far : $column}]
@@ -278,6 +290,13 @@ snap internal
 rect metal5 -70 $plane_bottom 70 $vcc_top
 rect metal5 -70 $rail_bottom 70 $plane_top
 
+# Split the vcc plane between the first and second pair of EF1 rows
+# Metal5 wider than 30 um both ways needs slits (Slt.c.M5). The gap keeps both
+# parts of the plane under that and crosses no via, and the side pads join them.
+set split [expr {[lindex $row_y 1] + 3.7}]
+box -67um [format %.3fum $split] 67um [format %.3fum [expr {$split + 0.6}]]
+erase metal5
+
 # Clear the rail plane round the contract pins and the e2 drops
 box -2.0um [expr {$top - 5.7}]um 2.0um ${plane_top}um
 erase metal5
@@ -334,34 +353,63 @@ foreach y {1.2 1.8 2.4} {
 }
 via via5 metal5 metal6 -60.5 0.35 60.5 0.97
 
-# Draw the EF1 rows, 16 and 14 units in common-centroid order
-# Fifteen units a side cannot balance in x over rows of 16 and 14, so the
-# centroid of side A lies 0.19 um right of the axis and that of side B as far left.
-# The lower row of each stage is turned over, so both rows face their bands
+# Units of each stage from the bottom row up, in pairs of rows that face their bands
+# Every row holds as many A units as B units. The rows of 12 and 16 read the
+# same backwards, so each of them has both centroids on the axis. A row of 14
+# puts side A's centroid 0.41 um left of the axis and the row above it puts it
+# as far right, so the pair balances exactly.
+set ef1_rows {
+    {D A B B A A B B A A B B A D}
+    {D B A A B B A A B B A A B D}
+    {D A B B A A B B A A B B A D}
+    {D B A A B B A A B B A A B D}
+    {D A B B A A B B A A B B A D}
+    {D B A A B B A A B B A A B D}
+}
+set ef2_rows {
+    {D A B B A A B B A A B B A A B B A D}
+    {D B A A B B A A B B A A B B A A B D}
+    {D A B B A A B B A A B B A A B D}
+    {D B A A B B A A B B A A B B A D}
+}
+
+# Base tracks by kind
+# The lower row of each pair is turned over, so both rows face their bands
 # with their bases and the two sides' bands see the same surroundings.
-# Alternate rows swap the base tracks, so both sides run equal lengths.
-set row1 {D A B B A A B B A A B B A A B B A D}
-set row2 {D B A A B B A A B B A A B B A D}
-set lower_tracks {A 2.0 B 2.6}
-set upper_tracks {A 2.6 B 2.0}
-set lower_risers [list A [list $band_low 0] B [list $band_high -0.9]]
-set upper_risers [list A [list [expr {$band_low - $row_pitch}] 0.9] B [list [expr {$band_high - $row_pitch}] 0]]
-set reach [expr {$base_join + 0.25}]
+# Alternate rows swap the base tracks, so both sides run equal lengths. The four
+# tracks between a pair of rows are spread as far apart as the base vias allow,
+# because p and n tracks run side by side along the whole row.
+set lower_tracks {A 1.14 B 2.45}
+set upper_tracks {A 2.45 B 1.14}
+
+# Draw the pairs of rows of one stage from a given row up
+# The lows argument gives, pair by pair, the kind whose band lies lower.
+proc stage {rows row reach base_via column lows} {
+    global row_y row_pitch band_low band_high lower_tracks upper_tracks
+    foreach {lower upper} $rows low $lows {
+        set high [expr {$low eq "A" ? "B" : "A"}]
+        set order [list $low $high]
+        set lower_risers [list $low [list $band_low 0] $high [list $band_high -0.9]]
+        set upper_risers [list $low [list [expr {$band_low - $row_pitch}] 0.9] $high [list [expr {$band_high - $row_pitch}] 0]]
+        set y [lindex $row_y $row]
+        unit_row $y -1 $lower $lower_tracks $lower_risers $reach $base_via
+        unit_row [lindex $row_y [expr {$row + 1}]] 1 $upper $upper_tracks $upper_risers $reach $base_via
+        bands $y $column [llength $lower] $order
+        incr row 2
+    }
+}
+
+# Draw EF1 in rows 0 to 5 and EF2 in rows 6 to 9
+# Bands that face each other across two pairs belong to one side, and the top
+# EF1 band (e1n) faces the bottom EF2 band (e2n), which keeps p and n apart. The
+# two EF2 pairs share one order, so that the outer EF2 bands belong to different
+# sides. The EF2 bases land straight on the thin e1 verticals, so each side's
+# base tracks stop short of the other side's vertical.
 set e1_edge [expr {$e1_x + 0.5}]
 set e1_outer [expr {$e1_column + 1}]
-unit_row [lindex $row_y 0] -1 $row1 $lower_tracks $lower_risers [list $reach $reach] $base_join
-unit_row [lindex $row_y 1] 1 $row2 $upper_tracks $upper_risers [list $reach $reach] $base_join
-bands [lindex $row_y 0] $e1_outer
-
-# Draw the EF2 rows, 12 and 12 units
-# The EF2 bases land straight on the thin e1 verticals, so each side's base
-# tracks stop short of the other side's vertical.
-set row3 {D A B B A A B B A A B B A D}
-set row4 {D B A A B B A A B B A A B D}
 set e2_outer [expr {$e2_column + 1}]
-unit_row [lindex $row_y 2] -1 $row3 $lower_tracks $lower_risers [list $e1_edge 55.0] ""
-unit_row [lindex $row_y 3] 1 $row4 $upper_tracks $upper_risers [list $e1_edge 55.0] ""
-bands [lindex $row_y 2] $e2_outer
+stage $ef1_rows 0 [expr {$base_join + 0.25}] $base_join $e1_outer {A B A}
+stage $ef2_rows 6 $e1_edge "" $e2_outer {B B}
 
 # Stack every emitter up to its band through a hole in the supply plane
 foreach island $islands {
@@ -372,22 +420,20 @@ foreach island $islands {
 }
 
 # Run the TopMetal1 verticals up the side channel
-set row_1 [lindex $row_y 0]
-set row_2 [lindex $row_y 1]
-set row_4 [lindex $row_y 3]
-pair metal6 [expr {$e1_column - 1}] $lane_bottom $e1_outer [expr {$row_1 + $band_high + $band_half}]
+set e1_top [expr {[lindex $row_y 4] + $band_high + 1.8}]
+pair metal6 [expr {$e1_column - 1}] $lane_bottom $e1_outer $e1_top
 pair metal6 [expr {$e2_column - 1}] $plate_bottom $e2_outer [expr {$top - 1.0}]
 
 # Run the base join and the ground verticals
-pair metal2 [expr {$base_join - 0.2}] [expr {$inp_y - 0.3}] [expr {$base_join + 0.2}] [expr {$row_2 - 1.85}]
+pair metal2 [expr {$base_join - 0.2}] [expr {$inp_y - 0.3}] [expr {$base_join + 0.2}] [expr {[lindex $row_y 5] - 1.0}]
 pair metal1 [expr {$gnd_x - 1}] 0 [expr {$gnd_x + 1}] [expr {$top - 1.2}]
 via_pair via1 metal1 metal2 [expr {$gnd_x - 0.8}] 0.3 [expr {$gnd_x + 0.8}] 0.5
 
-# Drop e1 to the thin metal3 vertical of the EF2 bases
+# Drop e1 from the top of its vertical to the thin metal3 vertical of the EF2 bases
 # The drop is the only joint between the two, so the metal3 carries base
-# current alone. The vertical runs past both EF2 bands, so that each side's
-# vertical faces the end of the other side's band alike.
-set drop [expr {($lane_bottom + $lane_top) / 2}]
+# current alone. It sits above the last EF1 band, which keeps the metal3 out
+# of the EF1 rows.
+set drop [expr {$e1_top - 0.7}]
 set drop_y1 [expr {$drop - 0.31}]
 set drop_y2 [expr {$drop + 0.31}]
 foreach sign {-1 1} {
@@ -396,7 +442,7 @@ foreach sign {-1 1} {
 }
 stack_pair 3 6 [expr {$e1_column - 0.31}] $drop_y1 [expr {$e1_column + 0.31}] $drop_y2
 pair metal3 [expr {$e1_column - 0.31}] $drop_y1 $e1_edge $drop_y2
-pair metal3 [expr {$e1_x - 0.5}] $drop_y1 $e1_edge $row_4
+pair metal3 [expr {$e1_x - 0.5}] $drop_y1 $e1_edge [lindex $row_y end]
 
 # Bring inp and inn in from the side edges
 pair metal2 [expr {$base_join - 0.2}] [expr {$inp_y - 0.3}] 69.8 [expr {$inp_y + 0.3}]

@@ -5,7 +5,7 @@ The ladder and cascode core is drawn in Magic by three short Tcl scripts behind 
 | Script | Cell | Contents |
 |---|---|---|
 | `layout/pcells.py` | | the kit's KLayout PCells of the core (nmosHV sinks, bleed sinks and switch, rppd Ra, Rb, sink resistors and loads), written as GDS under `build/layout/pcells`, with the switch's contacts split as described below |
-| `layout/core_ladder.tcl` | `core_ladder` | EF1 and EF2 with their sinks, 140 x 43 um |
+| `layout/core_ladder.tcl` | `core_ladder` | EF1 and EF2 with their sinks, 140 x 80.26 um |
 | `layout/core_cascode.tcl` | `core_cascode` | CE, CE sinks, Ra, Rb and the switch, CB, bleed sinks and loads |
 | `layout/core.tcl` | `core` | both halves, the straps across the 4 um gap between them, and the ports |
 
@@ -17,9 +17,10 @@ The npn13G2 units and ptap1 ties are the kit's cells from `sg13g2_pr.gds`, read 
 
 The p and n halves mirror each other about the vertical axis, the p side on the left.
 
-- EF1 is a row of 16 and a row of 14 units, EF2 two rows of 12, the CE two rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order with a dummy unit at each end. The EF rows alternate ABBA and BAAB. The sink row and both CE rows all run ABBA, so each of their columns belongs to one side, and a sink sits right under the two CE units whose current it takes. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
-- With 15 EF1 units a side over rows of 16 and 14, the two EF1 centroids sit 0.19 um to either side of the axis. Every other pair is balanced exactly.
+- EF1 is six rows of 12 units, EF2 two rows of 16 and two of 14, the CE two rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order with a dummy unit at each end. The EF rows alternate ABBA and BAAB. The sink row and both CE rows all run ABBA, so each of their columns belongs to one side, and a sink sits right under the two CE units whose current it takes. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
+- The p and n centroids of every pair coincide exactly. Each EF row holds as many units of one side as of the other, and the rows of 12 and 16 read the same backwards, so both centroids of such a row lie on the axis. A row of 14 puts the p centroid 0.41 um left of the axis, and the row of 14 above it puts it as far right.
 - An ABBA row maps A onto A when it is mirrored, so the two sides' base and emitter tracks in a shared row lie at two heights. Alternate rows swap the heights, so both sides run the same lengths.
+- The EF1 pairs of rows alternate the order of their two emitter bands, so that bands facing each other across two pairs belong to the same side, and the top EF1 band (e1n) faces the bottom EF2 band (e2n). Both EF2 pairs have e2n's band lower, so the outer EF2 bands belong to different sides.
 - The load stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The four Ra stripes of a side are stacked as alternate mirror images that share their heads, between two dummies. This departs from drawing them side by side in one orientation, because the shared heads need 5 connection bars instead of 8, which takes wiring off sp and mp. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
 - The switch sits on the axis between mp and mn. Rb stands upright beside its left end.
 
@@ -35,19 +36,42 @@ The kit's process specification gives the current-density limits for 11 years at
 
 | Net | Wire | Layer | Width or cuts | Worst current | Share of the limit |
 |---|---|---|---|---|---|
-| vcc | side pad | Metal5 | 16.2 um | 9.0 mA | 56 % |
-| vcc | plane, holes subtracted | Metal5 | 15.0 um | 9.0 mA | 60 % |
-| vcc, rail | collector bar, one a unit | Metal1 | 1.39 um | 0.3 mA | 43 % |
-| vcc, rail | collector via stack | Via1 to Via4 | 4 cuts | 0.3 mA | 38 % |
-| rail | side pad | Metal5 | 16.9 um | 7.2 mA | 43 % |
-| rail | plane, holes subtracted | Metal5 | 14.4 um | 7.2 mA | 50 % |
-| e1, e2 | unit emitter stack | Via2 to Via4, TopVia1 | 8 and 2 cuts | 0.6 mA | 38 %, 43 % |
-| e1, e2 | emitter riser | Metal4 | 1.0 um | 0.6 mA | 60 % |
-| e1 | emitter band, vertical | TopMetal1 | 1.96 um | 9.0 mA | 61 % |
-| e2 | emitter band, vertical | TopMetal1 | 1.96 um | 7.2 mA | 49 % |
+| vcc | side pad | Metal5 | 41.05 um | 9.0 mA | 22 % |
+| vcc | plane over the lowest two EF1 rows, holes subtracted | Metal5 | 13.7 um | 3.0 mA | 22 % |
+| vcc | plane over the other four EF1 rows, holes subtracted | Metal5 | 19.3 um | 6.0 mA | 31 % |
+| vcc, rail | collector bar, one a unit | Metal1 | 1.39 um | 0.25 mA | 36 % |
+| vcc, rail | collector via stack at one end of the bar | Via1 to Via4 | 4 cuts | 0.25 mA | 31 % |
+| rail | side pad | Metal5 | 29.31 um | 7.2 mA | 25 % |
+| rail | plane, holes subtracted | Metal5 | 24.35 um | 7.2 mA | 30 % |
+| e1, e2 | unit emitter stack | Via2 to Via4, TopVia1 | 8 and 2 cuts | 0.25 mA | 16 %, 18 % |
+| e1, e2 | emitter riser | Metal4 | 1.0 um | 0.25 mA | 25 % |
+| e1 | emitter band, at its end | TopMetal1 | 1.64 um | 3.0 mA | 24 % |
+| e2 | emitter band of the rows of 16, at its end | TopMetal1 | 1.64 um | 3.84 mA | 31 % |
+| e1 | sink plate, lane and vertical | TopMetal1 | 4.74 um, 2.0 um | 9.0 mA | 25 %, 60 % |
+| e2 | sink plate and vertical | TopMetal1 | 4.74 um, 2.0 um | 7.2 mA | 20 %, 48 % |
 | e1, e2 | drain stack of a sink finger | Via1 to Via4, TopVia1 | 10 and 5 cuts | 0.9 mA | 45 %, 26 % |
 | gnd | source strip at the sheet | Metal2 and Metal3 | 0.63 um each | 0.9 mA | 71 % |
 | gnd | bottom sheet | Metal2 to Metal5, TopMetal1 | 3.2 um, 1.64 um | 16.2 mA a side | 78 %, 51 % |
+| inp, inn | input strap and base join | Metal2 | 0.6 um, 0.4 um | 0.04 mA | 7 %, 10 % |
+| e1 | drop and vertical to the EF2 bases | TopVia1, Metal3 | 1 cut, 1.0 um | 0.03 mA | 4 %, 3 % |
+
+The collector stacks assume that one end of a bar takes the whole unit current, though each end takes about half. The worst base currents are those of the slow_hot corner (39 uA a side into EF1). Each unit's emitter current also passes the kit cell's own emitter Via1 (4 cuts, 31 %).
+
+The vcc plane is split by a 0.6 um gap between the second and third EF1 rows, and the side pads join the two parts. Metal5 that is wider than 30 um in both directions needs slits (Slt.c.M5), and the plane over all six EF1 rows would be 41 um tall.
+
+The ladder's wiring is kept low on e1 and inp, because the capacitance on e1 costs the most bandwidth of all the ladder nets. The p and n base tracks run side by side along every row, so the four tracks between a pair of rows are spread to a 1.31 um pitch. The emitter bands are 1.64 um wide, and no band faces a band of the other side of the same stage across two pairs. A first drawing of the present rows had the tracks on a 0.6 um pitch, 1.96 um bands and one band order in every pair, and its extracted high-range bandwidth was 17.13 GHz at slow_hot (17.45 GHz now).
+
+| Extracted wiring capacitance | First drawing | Now |
+|---|---|---|
+| e1p, e1n in all | 356, 359 fF | 318, 320 fF |
+| between e1p and e1n | 95 fF | 51 fF |
+| inp, inn in all | 137, 137 fF | 98, 98 fF |
+| between inp and inn | 72 fF | 27 fF |
+| e2p, e2n in all | 260, 254 fF | 259, 252 fF |
+| between e2p and e2n | 33 fF | 31 fF |
+| between e1p and e2n, e1n and e2p | 3.8, 5.6 fF | 6.3, 6.2 fF |
+
+The e2 figures include the CE bases in the cascode half, which account for the difference between e2p and e2n. Extracted alone, the ladder gives 216 fF on e2p and on e2n, and e1n carries 1.9 fF more than e1p, because the top EF1 band faces the bottom EF2 band. That coupling lies across a follower, so it barely loads either node.
 
 ### Cascode
 
