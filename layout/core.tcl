@@ -47,13 +47,13 @@ pin gnd metal3 -61 0 61 3.2
 
 # Ports of the cascode
 set y $cascode_y
-pin cn metal5 -34.6 [expr {$y + 74.07}] -34.0 [expr {$y + 74.67}]
-pin cp metal5 34.0 [expr {$y + 74.07}] 34.6 [expr {$y + 74.67}]
-pin vcc metal5 -10.0 [expr {$y + 73.63}] 10.0 [expr {$y + 74.67}]
-pin vcb metal3 -70 [expr {$y + 59.02}] -68.15 [expr {$y + 60.02}]
+pin cn metal5 -35.5 [expr {$y + 86.49}] -34.9 [expr {$y + 87.09}]
+pin cp metal5 34.9 [expr {$y + 86.49}] 35.5 [expr {$y + 87.09}]
+pin vcc metal5 -16.0 [expr {$y + 86.05}] 16.0 [expr {$y + 87.09}]
+pin vcb metal3 -70 [expr {$y + 71.44}] -68.15 [expr {$y + 72.44}]
 pin bias_ce metal3 -70 [expr {$y + 38.4}] -45.95 [expr {$y + 39.4}]
 pin gain_high metal3 -70 [expr {$y + 12.95}] -33.72 [expr {$y + 13.95}]
-pin cmfb_ctl metal4 68.8 [expr {$y + 60.84}] 70 [expr {$y + 62.04}]
+pin cmfb_ctl metal4 68.8 [expr {$y + 73.26}] 70 [expr {$y + 74.46}]
 pin gnd metal5 -70 [expr {$y + 8}] -57 [expr {$y + 26.5}]
 pin gnd metal5 57 [expr {$y + 8}] 70 [expr {$y + 26.5}]
 

@@ -14,7 +14,7 @@ devices = {
     "core_ef2_sink": ("nmosHV", {"w": "72u", "l": "0.5u", "ng": 16}),
     "core_bleed": ("nmosHV", {"w": "28u", "l": "1u", "ng": 8}),
     "core_switch": ("nmosHV", {"w": "400u", "l": "0.45u", "ng": 80}),
-    "core_ra": ("rppd", {"w": "13.72u", "l": "2u", "b": 0}),
+    "core_ra": ("rppd", {"w": "12.4u", "l": "2u", "b": 0}),
     "core_rb": ("rppd", {"w": "8.19u", "l": "2u", "b": 0}),
     "core_sink_r": ("rppd", {"w": "4u", "l": "3.9u", "b": 0}),
     "core_load_unit": ("rppd", {"w": "1.665u", "l": "5.5u", "b": 0}),

@@ -6,7 +6,7 @@ The ladder and cascode core is drawn in Magic by three short Tcl scripts behind 
 |---|---|---|
 | `layout/pcells.py` | | the kit's KLayout PCells of the core (nmosHV sinks, bleed sinks and switch, rppd Ra, Rb, sink resistors and loads), written as GDS under `build/layout/pcells`, with the switch's contacts split as described below |
 | `layout/core_ladder.tcl` | `core_ladder` | EF1 and EF2 with their sinks, 140 x 43 um |
-| `layout/core_cascode.tcl` | `core_cascode` | CE, CE sinks, Ra, Rb and the switch, CB, bleed sinks and loads |
+| `layout/core_cascode.tcl` | `core_cascode` | CE, CE sinks, Ra, Rb and the switch, CB, bleed sinks and loads, 140 x 87 um |
 | `layout/core.tcl` | `core` | both halves, the straps across the 4 um gap between them, and the ports |
 
 The npn13G2 units and ptap1 ties are the kit's cells from `sg13g2_pr.gds`, read after `gds readonly true`. Every unit sits at a pitch of 5.8 x 6.21 um, where neighbours share their p+ rings. `make picture` renders `doc/img/core_layout.png` from the GDS with the kit's layer colours.
@@ -17,19 +17,19 @@ The npn13G2 units and ptap1 ties are the kit's cells from `sg13g2_pr.gds`, read 
 
 The p and n halves mirror each other about the vertical axis, the p side on the left.
 
-- EF1 is a row of 16 and a row of 14 units, EF2 two rows of 12, the CE two rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order with a dummy unit at each end. The EF rows alternate ABBA and BAAB. The sink row and both CE rows all run ABBA, so each of their columns belongs to one side, and a sink sits right under the two CE units whose current it takes. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
+- EF1 is a row of 16 and a row of 14 units, EF2 two rows of 12, the CE four rows of 16, the CE sinks one row of 16 and the CB one row of 12. Every row is interleaved in common-centroid order with a dummy unit at each end. The EF rows alternate ABBA and BAAB. The sink row and all four CE rows run ABBA, so each of their columns belongs to one side, and a sink sits right under the four CE units whose current it takes. The CB row runs A B A B B B A A A B A B, which is common-centroid and maps p onto n when mirrored, so both collector lines have the same length.
 - With 15 EF1 units a side over rows of 16 and 14, the two EF1 centroids sit 0.19 um to either side of the axis. Every other pair is balanced exactly.
-- An ABBA row maps A onto A when it is mirrored, so the two sides' base and emitter tracks in a shared row lie at two heights. Alternate rows swap the heights, so both sides run the same lengths.
+- An ABBA row maps A onto A when it is mirrored, so the two sides' base and emitter tracks in a shared row lie at two heights. Alternate rows (in the CE, alternate pairs of rows) swap the heights, so both sides run about the same lengths.
 - The load stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The four Ra stripes of a side are stacked as alternate mirror images that share their heads, between two dummies. This departs from drawing them side by side in one orientation, because the shared heads need 5 connection bars instead of 8, which takes wiring off sp and mp. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
 - The switch sits on the axis between mp and mn. Rb stands upright beside its left end.
 
 ## Ports
 
-The ports vcc, gnd and rail each come out in more than one piece, and the level above joins them (`joined` in both configurations). vcc enters at the ladder's two side pads (9 mA each) and at the cascode's top strap (18 mA). gnd leaves at the ladder's bottom strap (32 mA) and at the cascode's two side pads (9 mA each). rail enters at the ladder's two side pads (7.2 mA each). The 2 um straps across the gap carry only signal and the small difference between the pieces.
+The ports vcc, gnd and rail each come out in more than one piece, and the level above joins them (`joined` in both configurations). vcc enters at the ladder's two side pads (9 mA each) and at the cascode's top strap (18 mA). gnd leaves at the ladder's bottom strap (32 mA) and at the cascode's two side pads (9.5 mA each). rail enters at the ladder's two side pads (7.2 mA each). The 2 um straps across the gap carry only signal and the small difference between the pieces.
 
 ## Current density
 
-The kit's process specification gives the current-density limits for 11 years at 105 C. For 125 C every limit is halved: Metal1 0.5 mA/um, Metal2 to Metal5 1 mA/um, TopMetal1 7.5 mA/um, 0.15 mA a contact, 0.2 mA a Via1 to Via4 cut and 0.7 mA a TopVia1 cut. Every wire that carries DC in the core meets those figures at its worst point. The currents are those at 125 C.
+The kit's process specification gives the current-density limits for 11 years at 105 C. For 125 C every limit is halved: Metal1 0.5 mA/um, Metal2 to Metal5 1 mA/um, TopMetal1 7.5 mA/um, 0.15 mA a contact, 0.2 mA a Via1 to Via4 cut and 0.7 mA a TopVia1 cut. Every wire drawn for the core that carries DC must stay at or under 80 % of those figures at its worst point. The currents are those at 125 C, with the slow HBT models where a base current matters.
 
 ### Ladder
 
@@ -53,43 +53,81 @@ The kit's process specification gives the current-density limits for 11 years at
 
 | Net | Wire | Layer | Width or cuts | Worst current | Share of the limit |
 |---|---|---|---|---|---|
-| vcc | top strap and pad | Metal5 | 36 um edge | 18 mA | 50 % |
-| vcc | band over the load stripes | TopMetal1 | 1.64 um | 6 mA a side | 49 % |
-| vcc | pad to band | TopVia1 | 21 cuts | 12 mA | 82 % |
-| vcc | top of each load stripe | Via1 to Via4, TopVia1 | 8 and 3 cuts | 1.5 mA | 94 %, 71 % |
-| cn, cp | CB collector plate | Metal1 | 3.0 um | 1.5 mA | 100 % |
-| cn, cp | CB collector vias | Via1 | 8 cuts | 1.5 mA | 94 % |
-| cn, cp | strip up to its load stripe | Metal2 | 1.5 um | 1.5 mA | 100 % |
-| xp, xn | buses from the bleed end to the CB unit 8.7 um past the axis | Metal3 and Metal4 | 2.6 um each | 4.5 mA | 87 % |
-| xp, xn | buses beyond that unit | Metal4 | 1.3 um | 1.04 mA | 80 % |
-| xp, xn | CB emitter strap | Metal2 | 1.6 um | 1.5 mA | 94 % |
-| xp, xn | bleed drain strips | Metal2 | 0.9 um | 0.875 mA | 97 % |
-| sp, sn | sink collector bar and its extension | Metal1 | 1.85 um | 0.69 mA | 75 % |
-| sp, sn | sink collector vias | Via1 | 4 cuts | 0.69 mA | 86 % |
-| sp, sn | sink collector jog, strap up to the lower CE row | Metal2 | 0.8 um | 0.69 mA | 86 % |
-| sp, sn | strap between the CE rows | Metal2 | 0.4 um | 0.345 mA | 86 % |
-| sp, sn | CE emitter stub | Metal2 | 0.6 um | 0.345 mA | 58 % |
-| tp, tn | sink emitter to its resistor | Metal2 | 1.4 um | 0.69 mA | 49 % |
-| gnd | bus under the sink resistors, a side | Metal2 and Metal3 | 3.97 um each | 5.5 mA | 69 % |
-| gnd | bleed ground plate | Metal5 with Metal2 to Metal4 | 4.1 um | 3.5 mA | 85 % |
+| vcc | top pad, at the edge | Metal5 | 32 um | 18 mA | 56 % |
+| vcc | pad to band | TopVia1 | 33 cuts | 9 mA | 39 % |
+| vcc | band over the load stripes | TopMetal1 | 1.64 um | 4.5 mA a side | 37 % |
+| vcc | band to each outer load stripe | TopVia1 | 3 cuts | 1.5 mA | 71 % |
+| vcc | top head of each load stripe | Via1 to Via4 | 12 cuts each | 1.5 mA | 63 % |
+| vcc | strap from the contract pin to the band | TopMetal1, Metal3, TopVia1 | 2 um, 1 um, 1 cut | 0.5 mA | 3 %, 50 %, 71 % |
+| cn, cp | CB collector, 5 cuts on the bar | Via1 | 10 cuts | 1.5 mA | 75 % |
+| cn, cp | CB collector extension | Metal1 | 2.0 um | 0.75 mA | 75 % |
+| cn, cp | strip up to its load stripe | Metal2 | 2.0 um | 1.5 mA | 75 % |
+| cn, cp | bottom head of the load stripe | Via1 | 12 cuts | 1.5 mA | 63 % |
+| xp, xn | CB emitter strap over the emitter box | Metal2 | 2.0 um | 1.5 mA | 75 % |
+| xp, xn | CB emitter strap to the bus | Via2, Via3 | 12 cuts each | 1.5 mA | 63 % |
+| xp, xn | buses from the bleed end to the CB unit 8.7 um past the axis | Metal3 and Metal4 | 2.7 um each | 4.2 mA | 78 % |
+| xp, xn | buses beyond that unit | Metal4 | 1.6 um | 1.25 mA | 78 % |
+| xp, xn | CE collector, on an extension of the bar | Via1 | 4 cuts | 0.19 mA | 23 % |
+| xp, xn | CE collector jog to the riser | Metal2 | 0.27 um | 0.19 mA | 69 % |
+| xp, xn | riser above CE row 1, 2, 3, 4 | Metal2 | 0.3, 0.5, 0.75, 1.0 um | 0.19, 0.38, 0.56, 0.75 mA | 63, 75, 75, 75 % |
+| xp, xn | riser to the bus | Via2, Via3 | 6 cuts each | 0.75 mA | 63 % |
+| xp, xn | bleed drain strips | Metal2 | 1.12 um | 0.875 mA | 78 % |
+| xp, xn | bleed drain strip, along it and to the bus | Via1, Via2, Via3 | 8, 6, 6 cuts | 0.875 mA | 55 %, 73 %, 73 % |
+| sp, sn | sink collector, 5 cuts on the bar | Via1 | 10 cuts | 0.75 mA | 38 % |
+| sp, sn | sink collector extension | Metal1 | 2.0 um | 0.375 mA | 38 % |
+| sp, sn | sink collector jog | Metal2 | 1.21 um | 0.75 mA | 62 % |
+| sp, sn | strap below CE row 1, 2, 3, 4 | Metal2 | 1.0, 0.75, 0.5, 0.3 um | 0.75, 0.56, 0.38, 0.19 mA | 75, 75, 75, 63 % |
+| sp, sn | CE emitter stub | Metal2 | 0.4 um | 0.19 mA | 47 % |
+| tp, tn | sink emitter to its resistor | Metal2 | 1.4 um | 0.75 mA | 54 % |
+| tp, tn | resistor head | Via1 | 9 cuts | 0.75 mA | 42 % |
+| gnd | bus under the sink resistors, a side | Metal2 and Metal3 | 4.0 um each | 6 mA | 75 % |
+| gnd | bus to the spine | Via3, Via4 | 57 cuts each | 6 mA | 53 % |
+| gnd | bleed source strips | Metal2 | 1.12 um | 0.875 mA | 78 % |
+| gnd | bleed source strip, along it | Via1 | 8 cuts | 0.875 mA | 55 % |
+| gnd | bleed ground plate | Metal5 with Metal2 to Metal4 | 4.6 um | 3.5 mA | 76 % |
 | gnd | spines | Metal5 | 8 um | 3.5 mA | 44 % |
-| gnd | side pads | Metal5 | 18.5 um | 9 mA | 49 % |
+| gnd | side pads | Metal5 | 18.5 um | 9.5 mA | 51 % |
+| vcb | line along the CB bases | Metal1 | 0.44 um | 0.11 mA | 50 % |
+| vcb | line to the pin | Via1, Via2 | 3 cuts each | 0.11 mA | 18 % |
+| bias_ce | line along the sink bases | Metal1 | 0.24 um | 0.05 mA | 40 % |
+| e2p, e2n | tracks under the CE rows | Metal3 | 0.2 um | 0.02 mA | 9 % |
 
-Each side's load is six rppd stripes of 1.665 x 5.5 um in parallel, one straight above each CB unit, so that no collector current runs along the row. A 0.2 um line joins the six collectors of a side and carries only the difference between them. This keeps the wiring on cn and cp at 12 fF each, with 0.9 fF between them. A first drawing with one load a side and wide Metal3 and Metal4 collector buses had 39 fF on each, 20 fF of it between cn and cp, and the extracted high-range bandwidth fell to 10.3 GHz at slow_hot (18.4 GHz now).
+A via's current is taken as shared equally among its cuts, because a cut's resistance is far above that of the metal around it. Where a kit cell's bar carries the current, half of it or more leaves through cuts on the bar itself, and the Metal1 extension beside the bar carries only the rest. The strap from the contract pin carries only the difference between the vcc pieces, which is taken to be at most 0.5 mA.
 
-The emitter side is drawn for little wiring capacitance on sp, sn, mp and mn, because in the low range that capacitance sits across the degeneration and makes the step overshoot. Each sink takes the current of the two CE units right above it through a strap in the gap beside its column, so no sp or sn bus is needed. A 0.3 um tie joins the straps of a side and carries only the mismatch between columns. The sp tie runs on Metal4 over e2p and the sn tie on Metal5 over e2n, so each lies along a node that moves with it. The switch's drain contacts sit in the lower half of each finger and its source contacts in the upper half (`layout/pcells.py`), and no metal runs over the strips. This takes the wiring capacitance between its drain and source strips from 22 fF to 4 fF. It adds about 0.2 ohm of silicided diffusion to the switch's 4.8 ohm, which the extracted netlist does not include. The ties, the links to Ra and the wiring of Ra, Rb and the switch carry no DC, only mismatch or the step current, so they are 0.2 to 0.3 um lines.
+The kit's own cells are not changed, and some of their inner metal is near or over the limit:
 
-| Extracted wiring capacitance | First drawing | Now |
+| Cell | Part | Layer | Size or cuts | Worst current | Share of the limit |
+|---|---|---|---|---|---|
+| npn13G2, CB | emitter | Via1 | 8 cuts | 1.5 mA | 94 % |
+| npn13G2, CB | collector contact bar | Cont | 1.65 um | 1.5 mA | 97 % |
+| npn13G2, CB | collector bar, across its upper edge | Metal1 | 1.85 um | 0.75 mA | 81 % |
+| npn13G2, sink | emitter | Via1 | 8 cuts | 0.75 mA | 47 % |
+| npn13G2, sink | collector contact bar | Cont | 1.65 um | 0.75 mA | 49 % |
+| npn13G2, sink | emitter box | Metal2 | 1.85 um | 0.75 mA | 41 % |
+| npn13G2, CE | emitter, collector contact bar | Via1, Cont | 8 cuts, 1.65 um | 0.19 mA | 12 %, 12 % |
+| rppd, load stripe | contact bar at each head | Cont | 1.525 um | 1.5 mA | 105 % |
+| rppd, load stripe | head bar, across each long edge | Metal1 | 1.625 um | 0.5 mA | 62 % |
+| rppd, sink resistor | contact bar at each head | Cont | 3.86 um | 0.75 mA | 21 % |
+| nmosHV, bleed sink | contacts of one strip | Cont | 10 | 0.875 mA | 58 % |
+
+A contact bar is counted as one contact for each 0.16 um of its length. The load stripe's contact bars are over the limit at the worst current, which only a wider stripe of the same resistance can mend (w of at least 2.14 um, with l scaled to 7.07 um). Each head of a load stripe takes twelve Via1 cuts in three rows, on the bar and on both sides of it, the inner row over the end of the resistor body, so that the PCell's bar passes a third of the current each way.
+
+Each side's load is six rppd stripes of 1.665 x 5.5 um in parallel, one straight above each CB unit, so that no collector current runs along the row. A 0.2 um line joins the six collectors of a side and carries only the difference between them. This keeps the wiring on cn and cp at about 14 fF each, with 1.1 fF between them. A first drawing with one load a side and wide Metal3 and Metal4 collector buses had 39 fF on each, 20 fF of it between cn and cp, and the extracted high-range bandwidth fell to 10.3 GHz at slow_hot. The five Via1 cuts on each CB collector bar put 1.3 fF between cn and xp, and the Metal1 extension beside the bar is kept to 2 um, because a 4 um plate added 1.2 fF to each.
+
+The emitter side is drawn for little wiring capacitance on sp, sn, mp and mn, because in the low range that capacitance sits across the degeneration and makes the step overshoot. Each sink takes the current of the four CE units right above it through a strap in the gap on the column's outer side, so no sp or sn bus is needed, and the four collectors rise on a riser in the gap on its inner side. Each strap and riser narrows where it carries less current. The CE collector cuts sit on a Metal1 extension above the bar, which keeps the collector jog 0.67 um clear of the emitter box and takes 6 fF off the coupling between sp and xp. A 0.3 um tie joins the straps of a side and carries only the mismatch between columns. The sp tie runs on Metal4 over e2p and the sn tie on Metal5 over e2n, so each lies along a node that moves with it. The switch's drain contacts sit in the lower half of each finger and its source contacts in the upper half (`layout/pcells.py`), and no metal runs over the strips. This takes the wiring capacitance between its drain and source strips from 22 fF to 4 fF. It adds about 0.2 ohm of silicided diffusion to the switch's 4.8 ohm, which the extracted netlist does not include. The ties, the links to Ra and the wiring of Ra, Rb and the switch carry no DC, only mismatch or the step current, so they are 0.2 to 0.3 um lines.
+
+| Extracted wiring capacitance | 16 CE units a side | 32 CE units a side (now) |
 |---|---|---|
-| sp, sn in all | 95, 97 fF | 53, 49 fF |
-| mp, mn in all | 98, 96 fF | 25, 26 fF |
-| between sp and sn | 25 fF | 1.5 fF |
-| between mp and mn | 52 fF | 4.1 fF |
-| between xp and xn | 35 fF | 15 fF |
+| sp, sn in all | 53, 49 fF | 77, 74 fF |
+| mp, mn in all | 25, 26 fF | 24, 26 fF |
+| xp, xn in all | 64, 63 fF | 83, 81 fF |
+| cn, cp in all | 12, 12 fF | 14, 14 fF |
+| between sp and sn | 1.5 fF | 2.0 fF |
+| between mp and mn | 4.1 fF | 4.1 fF |
+| between xp and xn | 15 fF | 13 fF |
+| between cn and cp | 0.9 fF | 1.1 fF |
 
-Of what is left on sp, 16 fF is to e2p and 10 fF to xp, which move with sp or hardly at all. The kit's npn13G2 cells and the Ra heads account for most of the rest. With the first drawing the low-range step overshot by 25.9 % at typical, and it now overshoots by 6.8 %. The emitter capacitance had also raised the high-range bandwidth a little. The xp and xn buses therefore lie 2.4 um apart and narrow to a Metal4 line where they carry little current, which keeps the extracted high-range bandwidth at 18.4 GHz at slow_hot.
-
-The contact bar at each end of a load stripe carries up to 1.5 mA, 0.92 mA per um of bar. Each CB unit carries up to 1.5 mA through the kit cell's own emitter Via1 (8 cuts, 0.19 mA a cut) and collector contact bar, which is at the limit.
+Twice the CE units and straps twice as long add 24 fF to sp. Of its 77 fF, 25 fF is to e2p and 13 fF to xp, which move with sp or hardly at all, and 23 fF is to gnd. With the first drawing the low-range step overshot by 25.9 % at typical. It now overshoots by 4.7 % at typical and 4.5 % at fast_cold, against 4.0 % on the schematic. Note that the capacitance on cn and cp damps that overshoot, and without it the step would overshoot by 9 % at typical. The xp and xn buses lie 2.4 um apart and narrow to a Metal4 line where they carry little current. The extracted high-range bandwidth is 16.8 GHz at slow_hot, against 22.6 GHz on the schematic. Most of that loss is the capacitance on cn and cp (3.3 GHz), on e2p and e2n (0.9 GHz) and on xp and xn (0.6 GHz).
 
 ## Checks
 

@@ -8,7 +8,7 @@ The schematic of the core carried estimated wire loads of 4 to 10 fF a net. The 
 
 **Cause.** Wide Metal3 and Metal4 buses gathered the six CB collectors of each side along the row and took their 9 mA to one load. They put 39 fF on cn and 41 fF on cp, 20 fF of it between the two, which counts twice for a differential signal. Removing only those capacitors from the extracted netlist brought the bandwidth back to 22 GHz.
 
-**Fix.** Each load became six rppd stripes, one straight above each CB unit, so that no collector current runs along the row, and a 0.2 um line joins each side's collectors. cn and cp now carry 12 fF each and 0.9 fF between them. The bandwidth is 18.4 GHz at slow_hot.
+**Fix.** Each load became six rppd stripes, one straight above each CB unit, so that no collector current runs along the row, and a 0.2 um line joins each side's collectors. This brought cn and cp down to 12 fF each, with 0.9 fF between them, and the bandwidth up to 18.4 GHz at slow_hot.
 
 ## CE emitters and degeneration (sp, sn, mp, mn)
 
@@ -16,7 +16,7 @@ The schematic of the core carried estimated wire loads of 4 to 10 fF a net. The 
 
 **Cause.** About 95 fF on each of sp, sn, mp and mn, 52 fF of it between mp and mn inside the 400 um switch and 25 fF between sp and sn along their buses. In the low range that capacitance shunts the degeneration and puts a zero in the band. Scaling it to 20 % in the extracted netlist gave 5.9 %.
 
-**Fix.** Each sink feeds the two CE units above it through a short strap, so no wide emitter bus is needed. The switch keeps its drain contacts in the lower half of each finger and its source contacts in the upper half, with no metal over the strips. sp and sn now carry about 50 fF each (1.5 fF between them), mp and mn about 25 fF (4 fF between them), and the overshoot is 6.8 % at typical.
+**Fix.** Each sink feeds the CE units above it through a short strap, so no wide emitter bus is needed. The switch keeps its drain contacts in the lower half of each finger and its source contacts in the upper half, with no metal over the strips. This brought sp and sn down to about 50 fF each and mp and mn to about 25 fF, with 1.5 and 4 fF between the two of a pair, and the overshoot to 6.8 % at typical.
 
 ## Shorted dummies
 
