@@ -25,9 +25,8 @@ rsourcen vcc inn 50
 
 xdut inp inn outp outn gain_high vcm iref vcc 0 ctl_core ctl_amp elmtaper_open
 
-* Start the operating point near the bias, as the fixture does
-.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.vcb)={0.757*vdd} v(xdut.rail)={vdd-0.8}
-+ v(xdut.cp)={vcm+0.8} v(xdut.cn)={vcm+0.8}
+* operating-point start, as for the other benches
+.include benches/nodeset.inc
 
 * Close the loop at DC through 1 TH and inject at the bleed gates through 1 TF.
 lbreak ctl_amp ctl_core 1T
