@@ -47,9 +47,9 @@ pin gnd metal3 -61 0 61 3.2
 
 # Ports of the cascode
 set y $cascode_y
-pin cn metal5 -35.5 [expr {$y + 86.49}] -34.9 [expr {$y + 87.09}]
-pin cp metal5 34.9 [expr {$y + 86.49}] 35.5 [expr {$y + 87.09}]
-pin vcc metal5 -16.0 [expr {$y + 86.05}] 16.0 [expr {$y + 87.09}]
+pin cn metal5 -35.5 [expr {$y + 88.34}] -34.9 [expr {$y + 88.94}]
+pin cp metal5 34.9 [expr {$y + 88.34}] 35.5 [expr {$y + 88.94}]
+pin vcc metal5 -16.0 [expr {$y + 87.90}] 16.0 [expr {$y + 88.94}]
 pin vcb metal3 -70 [expr {$y + 71.44}] -68.15 [expr {$y + 72.44}]
 pin bias_ce metal3 -70 [expr {$y + 38.4}] -45.95 [expr {$y + 39.4}]
 pin gain_high metal3 -70 [expr {$y + 12.95}] -33.72 [expr {$y + 13.95}]

@@ -22,7 +22,10 @@ set y_cb [expr {$y_side_pins + 2.8}]
 set y_bleed [expr {$y_cb + 0.08}]
 set x_bleed -57.9
 set y_unit [expr {$y_cb + 4.21}]
-set top [expr {$y_unit + 7.0}]
+set load_w 2.2
+set load_l 7.35
+set head [expr {$load_l - 0.28}]
+set top [expr {$y_unit + $load_l + 1.5}]
 
 # e2 tracks of each CE row, in the gap below it, A for p and B for n
 # Both sides of a row share one layer, so they lie at two heights. The upper two
@@ -314,7 +317,7 @@ for {set index 0} {$index < 14} {incr index} {
     set x [slot_x $index 14]
     set kind [lindex $cb_order $index]
     place npn13G2 $x $y_cb
-    place core_load_unit [expr {$x - 0.8325}] $y_unit
+    place core_load_unit [expr {$x - $load_w / 2}] $y_unit
     if {$kind eq "D"} {
         rect metal1 [expr {$x - 0.2}] [expr {$y_cb - 1.26}] [expr {$x + 0.2}] [expr {$y_cb + 1.25}]
         continue
@@ -334,12 +337,12 @@ for {set index 0} {$index < 14} {incr index} {
     # One row of cuts sits on the head bar and one on each side of it, the inner
     # one over the end of the resistor body. The PCell's bar then passes on
     # only a third of the current each way.
-    rect metal1 [expr {$x - 0.8125}] [expr {$y_unit - 0.85}] [expr {$x + 0.8125}] [expr {$y_unit + 0.28}]
-    via via1 metal1 metal2 [expr {$x - 0.72}] [expr {$y_unit - 0.8}] [expr {$x + 0.72}] [expr {$y_unit + 0.23}]
-    rect metal1 [expr {$x - 0.8125}] [expr {$y_unit + 5.22}] [expr {$x + 0.8125}] [expr {$y_unit + 6.35}]
-    vias 1 4 [expr {$x - 0.72}] [expr {$y_unit + 5.27}] [expr {$x + 0.72}] [expr {$y_unit + 6.3}]
-    rect metal5 [expr {$x - 1.25}] [expr {$y_unit + 5.22}] [expr {$x + 1.25}] [expr {$y_unit + 6.4}]
-    rect via5 [expr {$x - 1.15}] [expr {$y_unit + 5.68}] [expr {$x + 1.15}] [expr {$y_unit + 6.3}]
+    rect metal1 [expr {$x - 1.08}] [expr {$y_unit - 0.85}] [expr {$x + 1.08}] [expr {$y_unit + 0.28}]
+    via via1 metal1 metal2 [expr {$x - 0.925}] [expr {$y_unit - 0.8}] [expr {$x + 0.925}] [expr {$y_unit + 0.23}]
+    rect metal1 [expr {$x - 1.08}] [expr {$y_unit + $head}] [expr {$x + 1.08}] [expr {$y_unit + $head + 1.13}]
+    vias 1 4 [expr {$x - 0.925}] [expr {$y_unit + $head + 0.05}] [expr {$x + 0.925}] [expr {$y_unit + $head + 1.08}]
+    rect metal5 [expr {$x - 1.25}] [expr {$y_unit + $head}] [expr {$x + 1.25}] [expr {$y_unit + $head + 1.18}]
+    rect via5 [expr {$x - 1.15}] [expr {$y_unit + $head + 0.46}] [expr {$x + 1.15}] [expr {$y_unit + $head + 1.08}]
 
     # Tap the collector for its side's tie
     set y [lindex [dict get $tie $kind] 1]
@@ -532,15 +535,15 @@ twin metal5 -70 8 -57 [expr {$y_sink_r - 0.13}]
 # The pad on metal5 spans the six middle units, which it feeds directly. The
 # other six take up to 4.5 mA a side along the band, which the pad reaches
 # through 33 TopVia1 cuts, its own and those of the units under it.
-rect metal6 -33.4 [expr {$y_unit + 5.36}] 33.4 $top
+rect metal6 -33.4 [expr {$y_unit + $head + 0.14}] 33.4 $top
 rect metal5 -16.0 [expr {$top - 1.04}] 16.0 $top
 foreach x {-11.6 -5.8 0.0 5.8 11.6} {
     rect via5 [expr {$x - 1.15}] [expr {$top - 0.94}] [expr {$x + 1.15}] [expr {$top - 0.32}]
 }
 
 # Short the dummy load units and ground them from the CB row ties
-twin metal1 -41.76 [expr {$y_bleed + 6.2}] -41.26 [expr {$y_unit + 5.93}]
-foreach bar [list [expr {$y_unit - 0.43}] [expr {$y_unit + 5.63}]] {
+twin metal1 -41.76 [expr {$y_bleed + 6.2}] -41.26 [expr {$y_unit + $head + 0.71}]
+foreach bar [list [expr {$y_unit - 0.43}] [expr {$y_unit + $head + 0.41}]] {
     twin metal1 -41.76 $bar -38.4 [expr {$bar + 0.3}]
 }
 
@@ -568,7 +571,7 @@ rect metal3 -0.5 [expr {$y_cb - 0.31}] 0.5 [expr {$y_unit + 2.92}]
 vias 3 4 -0.31 [expr {$y_unit + 2.3}] 0.31 [expr {$y_unit + 2.92}]
 rect metal5 -0.41 [expr {$y_unit + 2.2}] 0.41 [expr {$y_unit + 3.02}]
 rect via5 -0.31 [expr {$y_unit + 2.3}] 0.31 [expr {$y_unit + 2.92}]
-rect metal6 -1 [expr {$y_unit + 1.98}] 1 [expr {$y_unit + 5.36}]
+rect metal6 -1 [expr {$y_unit + 1.98}] 1 [expr {$y_unit + $head + 0.14}]
 rect via5 -0.36 0.9 0.36 3.2
 
 # Label the contract pins and the pads

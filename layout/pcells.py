@@ -17,7 +17,7 @@ devices = {
     "core_ra": ("rppd", {"w": "12.4u", "l": "2u", "b": 0}),
     "core_rb": ("rppd", {"w": "8.19u", "l": "2u", "b": 0}),
     "core_sink_r": ("rppd", {"w": "4u", "l": "3.9u", "b": 0}),
-    "core_load_unit": ("rppd", {"w": "1.665u", "l": "5.5u", "b": 0}),
+    "core_load_unit": ("rppd", {"w": "2.2u", "l": "7.35u", "b": 0}),
 }
 folder = sys.argv[-1] if len(sys.argv) > 1 and not sys.argv[-1].endswith(".py") else os.environ.get("OUT", "build/layout/pcells")
 os.makedirs(folder, exist_ok=True)

@@ -37,7 +37,8 @@ T {Bleed, 1 to 3 mA,
 Vth mismatch} -420 70 0 0 0.2 0.2 {}
 T {150 ohm load as six
 stripes, one over each
-CB unit, 55 um2 in all} -620 250 0 0 0.2 0.2 {}
+CB unit, 2.2 um wide
+for the head contacts} -620 250 0 0 0.2 0.2 {}
 T {Side n} 700 -1010 0 1 0.2 0.2 {}
 T {36 units at 0.25 mA,
 low density for offset} 620 -850 0 1 0.2 0.2 {}
@@ -70,7 +71,8 @@ T {Bleed, 1 to 3 mA,
 Vth mismatch} 420 70 0 1 0.2 0.2 {}
 T {150 ohm load as six
 stripes, one over each
-CB unit, 55 um2 in all} 620 250 0 1 0.2 0.2 {}
+CB unit, 2.2 um wide
+for the head contacts} 620 250 0 1 0.2 0.2 {}
 T {Rb, about 71 ohm,
 sets the low range} -140 -290 0 0 0.2 0.2 {}
 T {Range switch, 400 um,
@@ -198,8 +200,8 @@ C {lab_pin.sym} -420 20 0 0 {name=l34 lab=cmfb_ctl}
 C {lab_pin.sym} -380 50 0 1 {name=l35 lab=gnd}
 C {lab_pin.sym} -380 20 0 1 {name=l36 lab=gnd}
 C {sg13g2_pr/rppd.sym} -600 200 0 0 {name=RLp[5:0]
-w=1.665u
-l=5.5u
+w=2.2u
+l=7.35u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -318,8 +320,8 @@ C {lab_pin.sym} 420 20 0 1 {name=l86 lab=cmfb_ctl}
 C {lab_pin.sym} 380 50 0 0 {name=l87 lab=gnd}
 C {lab_pin.sym} 380 20 0 0 {name=l88 lab=gnd}
 C {sg13g2_pr/rppd.sym} 600 200 0 1 {name=RLn[5:0]
-w=1.665u
-l=5.5u
+w=2.2u
+l=7.35u
 model=rppd
 body=gnd
 spiceprefix=X

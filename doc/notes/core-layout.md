@@ -81,12 +81,12 @@ The e2 figures include the CE bases in the cascode half, which account for the d
 | vcc | pad to band | TopVia1 | 33 cuts | 9 mA | 39 % |
 | vcc | band over the load stripes | TopMetal1 | 1.64 um | 4.5 mA a side | 37 % |
 | vcc | band to each outer load stripe | TopVia1 | 3 cuts | 1.5 mA | 71 % |
-| vcc | top head of each load stripe | Via1 to Via4 | 12 cuts each | 1.5 mA | 63 % |
+| vcc | top head of each load stripe | Via1 to Via4 | 15 cuts each | 1.5 mA | 50 % |
 | vcc | strap from the contract pin to the band | TopMetal1, Metal3, TopVia1 | 2 um, 1 um, 1 cut | 0.5 mA | 3 %, 50 %, 71 % |
 | cn, cp | CB collector, 5 cuts on the bar | Via1 | 10 cuts | 1.5 mA | 75 % |
 | cn, cp | CB collector extension | Metal1 | 2.0 um | 0.75 mA | 75 % |
 | cn, cp | strip up to its load stripe | Metal2 | 2.0 um | 1.5 mA | 75 % |
-| cn, cp | bottom head of the load stripe | Via1 | 12 cuts | 1.5 mA | 63 % |
+| cn, cp | bottom head of the load stripe | Via1 | 15 cuts | 1.5 mA | 50 % |
 | xp, xn | CB emitter strap over the emitter box | Metal2 | 2.0 um | 1.5 mA | 75 % |
 | xp, xn | CB emitter strap to the bus | Via2, Via3 | 12 cuts each | 1.5 mA | 63 % |
 | xp, xn | buses from the bleed end to the CB unit 8.7 um past the axis | Metal3 and Metal4 | 2.7 um each | 4.2 mA | 78 % |
@@ -118,7 +118,7 @@ The e2 figures include the CE bases in the cascode half, which account for the d
 
 A via's current is taken as shared equally among its cuts, because a cut's resistance is far above that of the metal around it. Where a kit cell's bar carries the current, half of it or more leaves through cuts on the bar itself, and the Metal1 extension beside the bar carries only the rest. The strap from the contract pin carries only the difference between the vcc pieces, which is taken to be at most 0.5 mA.
 
-The kit's own cells are not changed, and some of their inner metal is near or over the limit:
+The kit's own cells are not changed, and the CB unit's inner metal is over 80 % of the limit:
 
 | Cell | Part | Layer | Size or cuts | Worst current | Share of the limit |
 |---|---|---|---|---|---|
@@ -129,14 +129,14 @@ The kit's own cells are not changed, and some of their inner metal is near or ov
 | npn13G2, sink | collector contact bar | Cont | 1.65 um | 0.75 mA | 49 % |
 | npn13G2, sink | emitter box | Metal2 | 1.85 um | 0.75 mA | 41 % |
 | npn13G2, CE | emitter, collector contact bar | Via1, Cont | 8 cuts, 1.65 um | 0.19 mA | 12 %, 12 % |
-| rppd, load stripe | contact bar at each head | Cont | 1.525 um | 1.5 mA | 105 % |
-| rppd, load stripe | head bar, across each long edge | Metal1 | 1.625 um | 0.5 mA | 62 % |
+| rppd, load stripe | contact bar at each head | Cont | 2.06 um | 1.5 mA | 78 % |
+| rppd, load stripe | head bar, across each long edge | Metal1 | 2.16 um | 0.5 mA | 46 % |
 | rppd, sink resistor | contact bar at each head | Cont | 3.86 um | 0.75 mA | 21 % |
 | nmosHV, bleed sink | contacts of one strip | Cont | 10 | 0.875 mA | 58 % |
 
-A contact bar is counted as one contact for each 0.16 um of its length. The load stripe's contact bars are over the limit at the worst current, which only a wider stripe of the same resistance can mend (w of at least 2.14 um, with l scaled to 7.07 um). Each head of a load stripe takes twelve Via1 cuts in three rows, on the bar and on both sides of it, the inner row over the end of the resistor body, so that the PCell's bar passes a third of the current each way.
+A contact bar is counted as one contact for each 0.16 um of its length. The load stripes are 2.2 um wide, because the contact bar of a 1.665 um stripe carried 105 % of its limit. Each head of a load stripe takes fifteen Via1 cuts in three rows, on the bar and on both sides of it, the inner row over the end of the resistor body, so that the PCell's bar passes a third of the current each way. The CB unit's emitter cuts and collector contact bar stay at 94 % and 97 %, because they belong to the kit's cell. Only more CB units would lower them, which would add capacitance on cn and cp and take headroom from the CB at fast_hot, so the finding stays open in `signoff/pending`.
 
-Each side's load is six rppd stripes of 1.665 x 5.5 um in parallel, one straight above each CB unit, so that no collector current runs along the row. A 0.2 um line joins the six collectors of a side and carries only the difference between them. This keeps the wiring on cn and cp at about 14 fF each, with 1.1 fF between them. A first drawing with one load a side and wide Metal3 and Metal4 collector buses had 39 fF on each, 20 fF of it between cn and cp, and the extracted high-range bandwidth fell to 10.3 GHz at slow_hot. The five Via1 cuts on each CB collector bar put 1.3 fF between cn and xp, and the Metal1 extension beside the bar is kept to 2 um, because a 4 um plate added 1.2 fF to each.
+Each side's load is six rppd stripes of 2.2 x 7.35 um in parallel, one straight above each CB unit, so that no collector current runs along the row. A 0.2 um line joins the six collectors of a side and carries only the difference between them. This keeps the wiring on cn and cp at about 14 fF each, with 1.1 fF between them. A first drawing with one load a side and wide Metal3 and Metal4 collector buses had 39 fF on each, 20 fF of it between cn and cp, and the extracted high-range bandwidth fell to 10.3 GHz at slow_hot. The five Via1 cuts on each CB collector bar put 1.3 fF between cn and xp, and the Metal1 extension beside the bar is kept to 2 um, because a 4 um plate added 1.2 fF to each.
 
 The emitter side is drawn for little wiring capacitance on sp, sn, mp and mn, because in the low range that capacitance sits across the degeneration and makes the step overshoot. Each sink takes the current of the four CE units right above it through a strap in the gap on the column's outer side, so no sp or sn bus is needed, and the four collectors rise on a riser in the gap on its inner side. Each strap and riser narrows where it carries less current. The CE collector cuts sit on a Metal1 extension above the bar, which keeps the collector jog 0.67 um clear of the emitter box and takes 6 fF off the coupling between sp and xp. A 0.3 um tie joins the straps of a side and carries only the mismatch between columns. The sp tie runs on Metal4 over e2p and the sn tie on Metal5 over e2n, so each lies along a node that moves with it. The switch's drain contacts sit in the lower half of each finger and its source contacts in the upper half (`layout/pcells.py`), and no metal runs over the strips. This takes the wiring capacitance between its drain and source strips from 22 fF to 4 fF. It adds about 0.2 ohm of silicided diffusion to the switch's 4.8 ohm, which the extracted netlist does not include. The ties, the links to Ra and the wiring of Ra, Rb and the switch carry no DC, only mismatch or the step current, so they are 0.2 to 0.3 um lines.
 
