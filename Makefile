@@ -5,9 +5,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PCELLS := build/layout/pcells/done
+# runs at once in make crossings and make grid, each on one core
+JOBS ?= 4
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/elmtaper.toml)
 
-.PHONY: all netlist model layout picture test unit-test signoff density crossings noise-contributions tail-study offset-contributions eye eye-transistors datasheet clean
+.PHONY: all netlist model layout picture test unit-test signoff density crossings grid noise-contributions tail-study offset-contributions eye eye-transistors datasheet clean
 
 all: netlist layout model
 	@test -n "$(BENCHES)" || { echo "no benches in signoff/elmtaper.toml"; exit 1; }
@@ -68,8 +70,11 @@ benches/meas/vce.inc: scripts/vce_list.tcl
 density:
 	tclsh studies/density/sweep.tcl build/density
 
-crossings: netlist layout
-	tclsh studies/crossings/run.tcl
+crossings: netlist layout model
+	tclsh studies/crossings/run.tcl studies/crossings/crossings.toml build/crossings $(JOBS)
+
+grid: netlist layout model
+	tclsh studies/crossings/run.tcl studies/grid/grid.toml build/grid $(JOBS)
 
 noise-contributions: netlist
 	tclsh studies/noise/contributions.tcl build/noise

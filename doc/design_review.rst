@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. R9 to R14 come from the review of the first circuit, and L1 and L2 from the extraction of the drawn core. Unless a row says otherwise, figures are from ``signoff run signoff/elmtaper.toml`` with the core extracted and the other blocks as schematics.
+The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. R9 to R14 come from the review of the first circuit, L1 and L2 from the extraction of the drawn core, and R15 to R19 from the review of the drawn core. Unless a row says otherwise, figures are from ``signoff run signoff/elmtaper.toml`` with the core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R1
      - Mismatch at slow_cold, high range, with 8, 6 and 8 units at 1 mA a unit: far more than 2 of 40 runs miss 30 mV of offset.
      - Serious
-     - More units at lower density. The one-unit study found the Vbe error of a unit to be about a tenth of the review's estimate (3.1 mV at 0.3 mA, slow_cold), and the followers run at 0.6 mA a unit with 15 and 12 units, set by headroom. The row still misses and is open (see R9).
+     - More units at lower density. The one-unit study found the Vbe error of a unit to be about a tenth of the review's estimate (3.1 mV at 0.3 mA, slow_cold). The followers now run at 0.25 mA a unit with 36 and 30 units a side (see R15).
      - ``offset_yield``, ``make density``
    * - R2
      - Typical, high range: the gain equation without the emitter resistance and high injection puts the step gain under 14.5 dB.
@@ -60,13 +60,13 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R9
      - slow_cold, 40 seeds: 35 of 40 runs within 30 mV of offset, with an output sigma of 19.8 mV in the high range and 11.6 mV in the low range.
      - Serious
-     - A contribution table by device group (``make offset-contributions``) showed the ladder and CE pairs far ahead, and the loads, CE sinks and bleed sinks leading what arises after the gain. The loads and bleed sinks got four times the area, the CE sinks 135 mV of degeneration, and the CE pair 16 units a side. The row is still missed after three recorded attempts. Halving the density of the whole ladder meets it but takes about 120 mV from the CE at fast_hot, which R10 forbids. The row stays open with its best figure.
+     - A contribution table by device group (``make offset-contributions``) showed the ladder and CE pairs far ahead, and the loads, CE sinks and bleed sinks leading what arises after the gain. The loads and bleed sinks got four times the area, the CE sinks 135 mV of degeneration, and the CE pair 16 units a side. The row was still missed after three recorded attempts (33 of 40 with the core extracted at commit 88c1f61). R15 closed it.
      - ``offset_yield``, ``make offset-contributions``
    * - R10
      - fast_hot, negative peak of the high-range step: the CB keeps 0.29 V and the CE 0.49 V, while a schematic comment claimed the CB stays out of saturation.
      - Serious
-     - The comment is corrected. The CE change of R9 and R11 took about 30 mV from the CE. Three buffer units at 5 mA a side and a vcb divider at 0.757 vcc give it back, so the CB keeps 0.292 V and the CE 0.488 V.
-     - ``vce_least_*`` of ``step_high`` at fast_hot, the note on fast_hot headroom
+     - The comment is corrected. At commit 0879b49 the CB kept 0.292 V and the CE 0.488 V. The floor of no less headroom than the first circuit was later replaced by the rows it protects (see R15), and the CB now keeps 0.271 V and the CE 0.360 V, core extracted.
+     - ``vce_least_*`` of ``step_high`` at fast_hot, ``compression_high`` (stretch), the note on fast_hot headroom
    * - R11
      - typical, high-range step: +1.6 % from 1 to 20 ns, still rising, and gone with self-heating off.
      - Serious
@@ -97,3 +97,33 @@ The architecture was reviewed before any circuit existed, against the specificat
      - Minor
      - The internal nodes of a dummy whose terminals are all on one net are held only by gmin. The solver takes gmin=1e-11 (ten times its default) and rshunt=1e12 (a 1 Tohm path from every node to ground, 3.6 pA at most), which leave every figure unchanged to five digits, and the benches that need an operating point start it near the bias (``benches/nodeset.inc``). The nodeset is kept out of runs that start with ``uic``, where ngspice takes it as initial conditions.
      - every bench that needs an operating point
+   * - R15
+     - slow_cold, 40 seeds, core extracted at commit 88c1f61: 33 of 40 within 30 mV, and a pending line that called the row out of reach from a trial that also halved the CE density. With only EF1 and EF2 at half density, on the schematic, 39 of 40 and 96.5 % over 200 seeds, but the crossings reach their edges (14.56 dB step gain at rbcs_tslow_hot, 9.5 % low-range overshoot at rwcs_tfast_cold_low).
+     - Serious
+     - EF1 at 36 and EF2 at 30 units a side, the CE pair at 32 and the output buffer at 6, all at the old currents, chosen from the contribution table, and Ra trimmed to centre the gain over the crossings. Core extracted: 39 of 40 on the CI seeds, 99.5 % over 200 seeds, sigma 10.2 mV. The crossings keep 0.25 dB of gain margin at both ends and 5.4 % low-range overshoot on the schematic (see the note on crossings for the extracted table).
+     - ``offset_yield``, the 200-seed figure in the note on the offset yield, ``make crossings``
+   * - R10, revised
+     - The floor of no less CE and CB headroom at fast_hot than the first circuit was the review's, not the specification's.
+     - Minor
+     - Replaced by every row at every corner and crossing, and the stretch row ``compression_high`` (a 200 mV step's settled gain at most 1 dB under the 100 mV step's). At fast_hot it is -0.91 dB. It misses at typical, slow_cold and fast_cold (-2.88 dB at worst), where the CE pair runs out of current rather than headroom, and stays listed.
+     - ``compression_high`` (stretch) at every corner, the note on fast_hot headroom
+   * - R16
+     - A fresh clone: ``make`` stops at once, because the default target built the netlists and the model but not the layout that every bench simulates.
+     - Serious
+     - The default target builds the layout too.
+     - ``make`` on a fresh clone
+   * - R17
+     - Three crossing runs of commit 88c1f61 and a plain point inside the ranges: the operating point starts with "The temperature limiting function received NaN" and every stepping method fails. After the offset change the noise bench failed the same way at typical.
+     - Serious
+     - Cause: ngspice starts every self-heating npn13G2 at the same junction state whatever its nodes are, and the next iterate of its thermal node can be NaN; one CE unit alone, or with the ladder nodes held one EF1 unit alone, brings it (found by switching self-heating off device by device), and the plain Newton attempt that meets it can leave a state from which all stepping fails. Fix, in ``benches/nodeset.inc`` for every run: the ladder and cascode nodes start near their bias, and ``noopiter`` starts from gmin stepping. All 130 runs of ``make crossings`` converge; the grid (``make grid``, 27 points) is listed as open until its table is in the note on operating points.
+     - ``make crossings``, ``make grid``, every bench that needs an operating point
+   * - R18
+     - The CB collector plate and the strip to its load stripe carried 1.5 mA at 125 C, 100 % of their current-density limit.
+     - Minor
+     - Every wire drawn for the core now stays at or under 80 % of its limit, per wire in the note on the core layout. The load stripes were widened to 2.2 um, because the kit PCell's own head contact carried 105 %. The CB unit's own emitter cuts and collector contact, inside the kit's cell, stay at 94 % and 97 % and are listed as open.
+     - the current-density tables in the note on the core layout
+   * - R19
+     - The pending line, the note on the offset yield, the headroom note and R9 and R10 gave a trial's 120 mV figure as if it held for the circuit of the day.
+     - Minor
+     - Every figure in the notes names the run and the circuit it was made on.
+     - the notes

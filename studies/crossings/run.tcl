@@ -1,71 +1,105 @@
 #!/usr/bin/env tclsh
-# Crossing corner runs
+# Corner study runs: every bench of a study configuration at each of its
+# corners, one table of corner by row
 
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
-set config studies/crossings/crossings.toml
-set build build/crossings
-set benches {ac_high ac_low step_high step_low cmfb_loop powerup}
-
-# row of the configuration, bench that feeds it
-set columns {
-    gain_high         ac_high
-    bandwidth_high    ac_high
-    gain_low          ac_low
-    bandwidth_low     ac_low
-    function_corners  step_high
-    overshoot_high    step_high
-    vce_max           step_high
-    overshoot_low     step_low
-    vce_max_low       step_low
-    cmfb_phase_margin cmfb_loop
-    startup           powerup
-    vce_max_powerup   powerup
-}
 
 set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-# Read the job count
-set jobs 2
-if {$argc > 1 || ($argc == 1 && ![string is integer -strict [lindex $argv 0]])} {
-    puts stderr "usage: tclsh studies/crossings/run.tcl ?JOBS?"
+# Read the arguments
+set usage "usage: tclsh studies/crossings/run.tcl CONFIG BUILD ?JOBS?"
+if {$argc < 2 || $argc > 3} {
+    puts stderr $usage
     exit 1
 }
-if {$argc == 1} {
-    set jobs [lindex $argv 0]
+lassign $argv config build jobs
+set study [file rootname [file tail $config]]
+if {$jobs eq ""} {
+    set jobs 2
 }
-if {$jobs < 1 || $jobs > 4} {
-    puts stderr "crossings: run 1 to 4 jobs at once, not $jobs"
+if {![string is integer -strict $jobs]} {
+    puts stderr $usage
+    exit 1
+}
+if {$jobs < 1 || $jobs > 6} {
+    puts stderr "$study: run 1 to 6 jobs at once, not $jobs"
+    exit 1
+}
+if {![file isfile $config]} {
+    puts stderr "$study: no configuration $config"
     exit 1
 }
 
 # Check the tools
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    puts stderr "crossings: PDK_ROOT is not set"
+    puts stderr "$study: PDK_ROOT is not set"
     exit 1
 }
 foreach tool {signoff ngspice} {
     if {[auto_execok $tool] eq ""} {
-        puts stderr "crossings: $tool not found on PATH"
+        puts stderr "$study: $tool not found on PATH"
         exit 1
     }
 }
 
-# List the corners of the configuration
-set handle [open $config]
-set text [read $handle]
-close $handle
+# List the benches, the rows and the corners of the configuration
+# A row names its bench in its figure (bench.figure). A bench that feeds no
+# row still has to find its operating point and print its figures.
+# Included files add up, as signoff reads them.
+proc configuration {path} {
+    global study
+    if {![file isfile $path]} {
+        puts stderr "$study: no configuration $path"
+        exit 1
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\s*include\s*=\s*"([^"]+)"} $text -> included]} {
+        set text "[configuration $included]\n$text"
+    }
+    return $text
+}
+set text [configuration $config]
+set benches {}
+set columns {}
 set corners {}
-foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
-    if {[regexp -line {^\s*name\s*=\s*"(\w+)"} $block -> name]} {
-        lappend corners $name
+foreach block [regexp -all -inline {\[\[(?:bench|spec|corner)\]\][^\[]*} $text] {
+    regexp {^\[\[(\w+)\]\]} $block -> kind
+    if {![regexp -line {^\s*name\s*=\s*"(\w+)"} $block -> name]} {
+        puts stderr "$study: a \[\[$kind\]\] of $config has no name"
+        exit 1
+    }
+    switch $kind {
+        bench {
+            lappend benches $name
+        }
+        corner {
+            lappend corners $name
+        }
+        spec {
+            if {![regexp -line {^\s*figure\s*=\s*"(\w+)\.\w+"} $block -> source]} {
+                puts stderr "$study: row $name of $config has no bench.figure"
+                exit 1
+            }
+            lappend columns $name $source
+        }
     }
 }
-if {[llength $corners] == 0} {
-    puts stderr "crossings: no corners in $config"
-    exit 1
+foreach {what list} {corners $corners benches $benches} {
+    if {[llength [subst $list]] == 0} {
+        puts stderr "$study: no $what in $config"
+        exit 1
+    }
+}
+foreach {row source} $columns {
+    if {$source ni $benches} {
+        puts stderr "$study: row $row takes its figure from $source, which is no bench of $config"
+        exit 1
+    }
 }
 
 # Clear the last table
@@ -83,6 +117,7 @@ set total [llength $queue]
 set running 0
 set finished 0
 set failures {}
+set nonop [dict create]
 set results [dict create]
 set started [clock milliseconds]
 
@@ -90,16 +125,16 @@ set started [clock milliseconds]
 # Each run gets its own --out folder, because signoff sim empties and locks
 # the folder it writes to. Two corners of one bench can then run at once.
 proc launch {bench corner} {
-    global config build running
+    global config build running study
     set folder [file join $build runs $bench $corner]
     file mkdir $folder
-    set command [list signoff sim $config $bench --corner $corner --out $folder -j 1]
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $folder -j 1]
     set channel [open "|$command 2>@1" r]
     fconfigure $channel -blocking 0 -buffering line
     set ::output($channel) ""
     fileevent $channel readable [list collect $channel $bench $corner]
     incr running
-    puts "crossings: started $bench at $corner"
+    puts "$study: started $bench at $corner"
 }
 
 proc fill {} {
@@ -159,7 +194,7 @@ proc judge_run {bench corner code output} {
 
 # Collect a run's output once it ends
 proc collect {channel bench corner} {
-    global running finished total failures
+    global running finished total failures study nonop
     append ::output($channel) [read $channel]
     if {![eof $channel]} {
         return
@@ -180,10 +215,11 @@ proc collect {channel bench corner} {
 
     set problem [judge_run $bench $corner $code $output]
     if {$problem eq ""} {
-        puts "crossings: $bench at $corner done ($finished of $total)"
+        puts "$study: $bench at $corner done ($finished of $total)"
     } else {
         lappend failures "$bench at $corner"
-        puts "crossings: $bench at $corner FAILED, $problem ($finished of $total)"
+        dict lappend nonop $corner $bench
+        puts "$study: $bench at $corner FAILED, $problem ($finished of $total)"
         puts [string trimright $output]
     }
     fill
@@ -193,7 +229,7 @@ proc collect {channel bench corner} {
 }
 
 # Run the queue
-puts "crossings: $total runs, [llength $corners] corners, $jobs at once"
+puts "$study: $total runs, [llength $corners] corners, $jobs at once"
 fill
 vwait done
 
@@ -203,6 +239,7 @@ set units [dict create]
 foreach {row bench} $columns {
     lappend header $row
 }
+lappend header "operating point"
 set rows [list $header]
 set misses {}
 foreach corner $corners {
@@ -228,6 +265,11 @@ foreach corner $corners {
             set margin "outside its limit"
         }
         lappend misses "$row at $corner: $value $unit, $margin"
+    }
+    if {[dict exists $nonop $corner]} {
+        lappend line "none in [join [dict get $nonop $corner] {, }]"
+    } else {
+        lappend line "all [llength $benches] benches"
     }
     lappend rows $line
 }
@@ -287,10 +329,10 @@ close $handle
 puts ""
 puts $table
 puts ""
-puts "crossings: table written to $path"
-puts "crossings: [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s for $total runs"
+puts "$study: table written to $path"
+puts "$study: [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s for $total runs"
 
 if {[llength $failures] > 0} {
-    puts "crossings: [llength $failures] runs failed: [join $failures {, }]"
+    puts "$study: [llength $failures] runs failed: [join $failures {, }]"
     exit 1
 }

@@ -1,19 +1,19 @@
 # elmtaper
 
-elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2. It takes the DC-coupled output of a mixer whose loads sit at the supply, amplifies it by 16 dB (high range) or 8 dB (low range, selected by the `gain_high` pin), and drives the two samplers of a time-interleaved ADC at a common mode of 1.65 V. A tapered emitter-follower ladder (15 units, then 12 units a side, at equal current density) moves the signal down from the supply and drives a degenerated npn13G2 cascode. The ladder and cascode core is drawn in Magic and simulated extracted. There are no damping resistors and no inductors. The design contains no logic, so the specification's logic bench, reset test, OpenROAD flow and logic fault do not apply.
+elmtaper is a fully differential broadband HBT amplifier on IHP SG13G2. It takes the DC-coupled output of a mixer whose loads sit at the supply, amplifies it by 16 dB (high range) or 8 dB (low range, selected by the `gain_high` pin), and drives the two samplers of a time-interleaved ADC at a common mode of 1.65 V. A tapered emitter-follower ladder (36 units, then 30 units a side, at equal current density) moves the signal down from the supply and drives a degenerated npn13G2 cascode. The ladder and cascode core is drawn in Magic and simulated extracted. There are no damping resistors and no inductors. The design contains no logic, so the specification's logic bench, reset test, OpenROAD flow and logic fault do not apply.
 
 ```
  inp, inn (DC at vcc)
     |
  input_termination   50 ohm rppd from each input to vcc
     |
- core   EF1 pair (15 units) -> EF2 pair (12 units, collectors on rail)
-        -> CE pair (16 units, split npn sinks, Ra + Rb between the emitters,
+ core   EF1 pair (36 units) -> EF2 pair (30 units, collectors on rail)
+        -> CE pair (32 units, split npn sinks, Ra + Rb between the emitters,
            400 um sg13_hv switch across Rb on gain_high)
         -> CB pair (6 units, bases on vcb) -> 150 ohm loads to vcc
         bleed sinks at the CB emitters on cmfb_ctl
     |  cp, cn
- output_buffer   EF pair (3 units at 5 mA, collectors on rail)
+ output_buffer   EF pair (6 units at 5 mA, collectors on rail)
     |
  outp, outn -> ADC samplers (100 fF cap_cmim, 500 ohm rsil to vcm)
 

@@ -42,9 +42,9 @@ You run every bench at every crossing corner with:
 make crossings
 ```
 
-The target netlists the schematics and then runs `studies/crossings/run.tcl`. The script calls `signoff sim studies/crossings/crossings.toml BENCH --corner CORNER` for each of the 60 pairs, two at a time. Each pair gets its own output folder under `build/crossings/runs/BENCH/CORNER`, because `signoff sim` empties and locks the folder it writes to. You can pass a job count from 1 to 4 (`tclsh studies/crossings/run.tcl 4`) when the machine is otherwise idle.
+The target builds the netlists, the layout and the model, and then runs `studies/crossings/run.tcl studies/crossings/crossings.toml build/crossings`. The benches and rows are in `studies/crossings/study.toml`, which the crossing study and the grid study (the note on the operating-point grid) both include. Besides the shortest bench of each block named above, the study runs every other bench of `signoff/elmtaper.toml` once at each corner (mismatch at its nominal draw, power, input_match, noise, compression_high, step_tail and model), so that each shows that it finds its operating point there, and prints the stretch rows and `model_gain_high`. That makes 130 runs, six at a time with `make crossings JOBS=6` (four by default, one core each). Each run gets its own output folder under `build/crossings/runs/BENCH/CORNER`, because `signoff sim` empties and locks the folder it writes to.
 
-The script prints one table of corner by row, marks every figure whose row `signoff sim` reports as missed with `MISS`, and lists each miss with its margin. The table is also written to `build/crossings/table.md`. The script exits with 1 when a run fails, when signoff exits with any code other than 0 or 1, or when a row is left unmeasured. A failed figure shows as `failed` in the table. A missed limit is a finding and does not change the exit code. The whole `make crossings` took 98 s with two jobs and 55 s with four, with the netlists already built.
+The script prints one table of corner by row, marks every figure whose row `signoff sim` reports as missed with `MISS`, and lists each miss with its margin. Its last column says whether every bench found its operating point at that corner. The table is also written to `build/crossings/table.md`. The script exits with 1 when a run fails, when signoff exits with any code other than 0 or 1, or when a row is left unmeasured. A failed figure shows as `failed` in the table. A missed limit is a finding and does not change the exit code. The whole `make crossings` took 389 s with six jobs, with the layout already built.
 
 Note that the study lives outside `signoff/`, so `make test` never runs it.
 
@@ -61,22 +61,27 @@ With one kind of device moved at a time at -40 C and 3.3 V, from the typical pro
 
 ## Present circuit
 
-The table below was printed by `make crossings` on the present circuit, with the core extracted from its drawn layout and the other blocks as schematics (`studies/crossings/crossings.toml` points the core at `build/layout/core.gds` as `signoff/elmtaper.toml` does). Three of the 60 runs found no operating point (step_high at rwcs_tfast_hot_low, cmfb_loop at rwcs_tfast_hot_high, ac_low at rbcs_tslow_hot_high). Their cells, marked (a), come from the run just before it, which differed only in the solver's gminfactor (3 instead of the default) and failed on all five operating-point benches at rbcs_tslow_cold_high instead. Where both runs converged they agree to five digits. The failing runs stay open in `signoff/pending`.
+The table below was printed by `make crossings JOBS=6` on the present circuit (EF1 36, EF2 30 and CE 32 units a side, a 6-unit output buffer, Ra stripes of 12.4 um, loads of 2.2 x 7.35 um), with the core extracted from its drawn layout and the other blocks as schematics (`studies/crossings/study.toml` points the core at `build/layout/core.gds` as `signoff/elmtaper.toml` does). All 130 runs found their operating point, with the start of `benches/nodeset.inc` described in the note on operating points.
 
-| corner | gain_high (dB) | bandwidth_high (GHz) | gain_low (dB) | bandwidth_low (GHz) | function_corners (dB) | overshoot_high (%) | vce_max (V) | overshoot_low (%) | vce_max_low (V) | cmfb_phase_margin (deg) | startup (mV) | vce_max_powerup (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_low | 16.58349 | 20.30708 | 8.129375 | 37.8278 | 16.0322 | 0.138659 | 1.368 | 6.7491 | 1.19182 | 84.41395 | 6.2812 | 1.40476 |
-| fast_hot_low | 15.57495 | 25.45909 | 8.069909 | 43.29791 | 15.3954 | 0.321033 | 1.10927 | 6.53669 | 0.954617 | 88.28408 | 8.63508 | 1.12628 |
-| rwcs_tfast_cold_low | 17.23034 | 24.57562 | 8.431889 | 50.37871 | 16.6293 | 0.0990895 | 1.32247 | 8.04104 | 1.12913 | 82.3446 | 8.68081 | 1.4145 |
-| rwcs_tfast_cold_high | 17.2678 | 24.76657 | 8.447634 | 50.91009 | 16.6951 | 0.0689566 | 1.36745 | 7.2115 | 1.15615 | 78.01 | 6.50253 | 1.41492 |
-| rwcs_tfast_hot_low | 16.24331 | 21.97495 | 8.372233 | 38.63068 | 16.0305 (a) | 0.295573 (a) | 1.16421 (a) | 7.20111 | 0.977646 | 93.20635 | 14.331 | 1.11298 |
-| rwcs_tfast_hot_high | 16.26832 | 21.53117 | 8.39242 | 37.81391 | 15.9874 | 0.0234022 | 1.44798 | 5.823 | 1.26566 | 84.27747 (a) | 5.30794 | 1.17882 |
-| rbcs_tslow_cold_low | 15.86886 | 23.52607 | 7.742657 | 42.55544 | 15.4437 | 0.0723755 | 1.34062 | 6.22394 | 1.19103 | 83.77576 | 4.47345 | 1.41783 |
-| rbcs_tslow_cold_high | 15.89546 | 23.83197 | 7.755399 | 42.99952 | 15.4997 | 0.0110892 | 1.24689 | 5.58778 | 1.08365 | 80.80633 | 1.84516 | 1.41804 |
-| rbcs_tslow_hot_low | 14.76128 | 21.32225 | 7.687739 | 33.91401 | 14.5871 | 0.475924 | 1.10384 | 6.04512 | 0.980436 | 88.79556 | 5.24421 | 1.14309 |
-| rbcs_tslow_hot_high | 14.76534 | 21.31062 | 7.696504 (a) | 33.67026 (a) | 14.5969 | 0.265643 | 1.32576 | 5.11551 | 1.1892 | 85.84484 | 1.51251 | 1.14329 |
+| corner               | gain_high (dB) | bandwidth_high (GHz) | gain_low (dB) | bandwidth_low (GHz) | function_corners (dB) | overshoot_high (%) | vce_max (V) | overshoot_low (%) | vce_max_low (V) | cmfb_phase_margin (deg) | startup (mV) | vce_max_powerup (V) | input_return_loss (dB) | noise_figure (dB) | compression_high (dB) | step_tail (%) | model_gain_high (dB) | operating point |
+| -------------------- | -------------- | -------------------- | ------------- | ------------------- | --------------------- | ------------------ | ----------- | ----------------- | --------------- | ----------------------- | ------------ | ------------------- | ---------------------- | ----------------- | --------------------- | ------------- | -------------------- | --------------- |
+| slow_cold_low        | 16.85438       | 18.07658             | 8.349921      | 31.93674            | 16.3324               | 0.058313           | 1.33294     | 3.06462           | 1.14618         | 83.39812                | 5.20157      | 1.40206             | 12.05458               | 7.000631          | -2.877919 MISS        | 0.157772      | 17.12435             | all 13 benches  |
+| fast_hot_low         | 15.57474       | 21.07273             | 8.159841      | 32.54364            | 15.4043               | 0.234207           | 1.10713     | 3.44197           | 1.04251         | 87.12904                | 6.72678      | 1.1031              | 13.32188               | 9.214535          | -0.6994434            | -0.211891     | 15.89884             | all 13 benches  |
+| rwcs_tfast_cold_low  | 17.23295       | 21.1176              | 8.5125        | 40.94952            | 16.6604               | 0.0583192          | 1.29149     | 3.52228           | 1.09267         | 81.62498                | 7.97501      | 1.40347             | 12.67597               | 6.424815          | -2.927188 MISS        | 0.202126      | 17.49472             | all 13 benches  |
+| rwcs_tfast_cold_high | 17.26769       | 21.46948             | 8.52765       | 41.81266            | 16.7218               | 0.0518179          | 1.36733     | 3.0032            | 1.15116         | 77.6782                 | 6.13282      | 1.40388             | 12.67843               | 6.469064          | -2.834284 MISS        | 0.204183      | 17.53171 MISS        | all 13 benches  |
+| rwcs_tfast_hot_low   | 16.18588       | 18.3904              | 8.438306      | 29.4095             | 15.9885               | 0.109194           | 1.1586      | 3.4293            | 1.039           | 89.42424                | 11.169       | 1.09049             | 12.29846               | 8.777966          | -0.9311915            | -0.310455     | 16.51913             | all 13 benches  |
+| rwcs_tfast_hot_high  | 16.2045        | 18.14592             | 8.457512      | 28.64531            | 15.8838               | 0.0763704          | 1.44092     | 2.39956           | 1.33336         | 84.08081                | 4.50013      | 1.28776             | 12.30298               | 8.828541          | -1.163893 MISS        | -0.368579     | 16.54401             | all 13 benches  |
+| rbcs_tslow_cold_low  | 16.25803       | 20.86939             | 8.023836      | 35.6787             | 15.8121               | 0.0382587          | 1.30688     | 3.19536           | 1.14786         | 82.90941                | 3.39741      | 1.41375             | 12.99067               | 7.397642          | -2.34731 MISS         | 0.323414      | 16.51042             | all 13 benches  |
+| rbcs_tslow_cold_high | 16.28069       | 21.34265             | 8.034454      | 36.4191             | 15.8568               | 0.0325074          | 1.25793     | 2.85663           | 1.08335         | 80.47355                | 1.15261      | 1.41399             | 12.99149               | 7.43415           | -2.214543 MISS        | 0.321444      | 16.53557             | all 13 benches  |
+| rbcs_tslow_hot_low   | 14.95848       | 18.13856             | 7.899591      | 26.54112            | 14.7866               | 0.42801            | 1.06297     | 3.56982           | 0.987413        | 87.6778                 | 2.90865      | 1.12461             | 12.62769               | 9.834162          | -0.6904983            | -0.240709     | 15.28617             | all 13 benches  |
+| rbcs_tslow_hot_high  | 14.94913       | 18.0761              | 7.90279       | 25.99107            | 14.7658               | 0.0356892          | 1.32808     | 2.88538           | 1.28201         | 85.8395                 | 2.92879      | 1.2409              | 12.63147               | 9.885791          | -0.8685561            | -0.296556     | 15.28498             | all 13 benches  |
 
-Every figure meets its limit. The high-range gain spans 14.76 to 17.27 dB and the settled step gain 14.59 to 16.70 dB, so the closest margin is 0.09 dB at rbcs_tslow_hot. The largest overshoot is 8.0 % (low range, rwcs_tfast_cold_low), the least phase margin 78 deg, and the largest npn13G2 VCE 1.45 V (rwcs_tfast_hot_high, step).
+The binding rows all meet their limits. The high-range gain spans 14.95 to 17.27 dB, so it keeps 0.45 dB at the bottom (rbcs_tslow_hot_high) and 0.23 dB at the top (rwcs_tfast_cold_high). The settled step gain spans 14.77 to 16.72 dB, 0.27 dB over its floor at rbcs_tslow_hot_high. The least high-range bandwidth is 18.1 GHz, the largest overshoot 3.6 % (low range, rbcs_tslow_hot_low), the least phase margin 77.7 deg and the largest npn13G2 VCE 1.44 V (rwcs_tfast_hot_high, step), 60 mV under its limit.
+
+Seven figures miss, and each is listed in `signoff/pending`:
+
+- `compression_high` (stretch, at least -1 dB) at six corners, down to -2.93 dB at rwcs_tfast_cold_low. It misses at every cold corner and at rwcs_tfast_hot_high. The note on fast_hot headroom gives the cause (the CE current, not its headroom).
+- `model_gain_high` (a project row on the model, 14.5 to 17.5 dB) at rwcs_tfast_cold_high: 17.53 dB, 0.03 dB over. The model is fitted there to transistors whose own high-range gain is 17.27 dB, and the figure is the model's gain behind its output resistance, which runs about 0.3 dB above the AC gain of the transistors at every corner.
 
 ## First run
 

@@ -30,9 +30,9 @@ fT peaks near 2 mA/unit and falls beyond it. At low density dVbe approaches the 
 
 ## Chosen density
 
-The followers run at about 0.6 mA/unit, with 15 and 12 units a side for EF1 and EF2. At this density fT is about 255 GHz and the per-unit Vbe error is about 4.2 mV at slow_cold. The table alone would have kept 0.3 mA/unit, because offset favours low density. The choice was set by headroom instead. At fast_hot the CE and CB share the space between three input Vbe drops below 3.6 V and the cascode collectors at 1.65 V plus the buffer Vbe, so every millivolt of Vbe counts there (see the note on fast_hot headroom).
+The followers run at 0.25 mA/unit, with 36 and 30 units a side for EF1 and EF2, and the CE pair at 0.14 mA/unit with 32 units a side (at 27 C). At these densities fT is about 170 GHz in the ladder and about 120 GHz in the CE pair, and the per-unit Vbe error at slow_cold is about 2.9 and 2.5 mV. The table favours low density for offset, and the offset row binds the design (see the note on the offset yield). fT is therefore well below its peak, which the design can afford because the bandwidth rows keep more than 50 % of margin with the core extracted.
 
-The CE pair runs at half that density, 16 units a side at about 0.25 mA/unit at 27 C, which halves each unit's self-heating and its share of the offset. The output buffer runs three units at about 1.7 mA/unit, whose higher Vbe gives back the headroom that the CE's lower Vbe takes. The price of the followers' density is offset, and the offset row stays open (see the note on the offset yield).
+The price of the low density is headroom. At fast_hot the CE and CB share the space between three input Vbe drops below 3.6 V and the cascode collectors at 1.65 V plus the buffer Vbe, so every millivolt of Vbe counts there (see the note on fast_hot headroom). The output buffer runs six units at 0.83 mA/unit.
 
 ## Tests
 
