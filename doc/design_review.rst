@@ -100,7 +100,7 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R15
      - slow_cold, 40 seeds, core extracted at commit 88c1f61: 33 of 40 within 30 mV, and a pending line that called the row out of reach from a trial that also halved the CE density. With only EF1 and EF2 at half density, on the schematic, 39 of 40 and 96.5 % over 200 seeds, but the crossings reach their edges (14.56 dB step gain at rbcs_tslow_hot, 9.5 % low-range overshoot at rwcs_tfast_cold_low).
      - Serious
-     - EF1 at 36 and EF2 at 30 units a side, the CE pair at 32 and the output buffer at 6, all at the old currents, chosen from the contribution table, and Ra trimmed to centre the gain over the crossings. Core extracted: 39 of 40 on the CI seeds, 99.5 % over 200 seeds, sigma 10.2 mV. The crossings keep 0.25 dB of gain margin at both ends and 5.4 % low-range overshoot on the schematic (see the note on crossings for the extracted table).
+     - EF1 at 36 and EF2 at 30 units a side, the CE pair at 32 and the output buffer at 6, all at the old currents, chosen from the contribution table, and Ra trimmed to centre the gain over the crossings. Core extracted: 39 of 40 on the CI seeds, 99.5 % over 200 seeds, sigma 10.2 mV. In ``make crossings`` with the core extracted, the high-range gain spans 14.95 to 17.27 dB (0.45 and 0.23 dB inside the window), the settled step gain keeps 0.27 dB over its floor at rbcs_tslow_hot_high, and the low-range overshoot is at most 3.6 %.
      - ``offset_yield``, the 200-seed figure in the note on the offset yield, ``make crossings``
    * - R10, revised
      - The floor of no less CE and CB headroom at fast_hot than the first circuit was the review's, not the specification's.
@@ -115,7 +115,7 @@ The architecture was reviewed before any circuit existed, against the specificat
    * - R17
      - Three crossing runs of commit 88c1f61 and a plain point inside the ranges: the operating point starts with "The temperature limiting function received NaN" and every stepping method fails. After the offset change the noise bench failed the same way at typical.
      - Serious
-     - Cause: ngspice starts every self-heating npn13G2 at the same junction state whatever its nodes are, and the next iterate of its thermal node can be NaN; one CE unit alone, or with the ladder nodes held one EF1 unit alone, brings it (found by switching self-heating off device by device), and the plain Newton attempt that meets it can leave a state from which all stepping fails. Fix, in ``benches/nodeset.inc`` for every run: the ladder and cascode nodes start near their bias, and ``noopiter`` starts from gmin stepping. All 130 runs of ``make crossings`` converge; the grid (``make grid``, 27 points) is listed as open until its table is in the note on operating points.
+     - Cause: ngspice starts every self-heating npn13G2 at the same junction state whatever its nodes are, and the next iterate of its thermal node can be NaN; one CE unit alone, or with the ladder nodes held one EF1 unit alone, brings it (found by switching self-heating off device by device), and the plain Newton attempt that meets it can leave a state from which all stepping fails. Fix, in ``benches/nodeset.inc`` for every run: the ladder and cascode nodes start near their bias, and ``noopiter`` starts from gmin stepping. All 130 runs of ``make crossings`` (13 benches at 10 crossings) and all 351 runs of ``make grid`` (13 benches at 27 points of process, supply and temperature) converge, core extracted.
      - ``make crossings``, ``make grid``, every bench that needs an operating point
    * - R18
      - The CB collector plate and the strip to its load stripe carried 1.5 mA at 125 C, 100 % of their current-density limit.

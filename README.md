@@ -29,32 +29,33 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| step gain, high range, typical (`function_typical`) | 14.5 to 17.5 dB | 15.94 dB | typical |
-| step gain, high range (`function_corners`) | 14.5 to 17.5 dB | 15.29 to 16.17 dB | all corners |
-| AC gain, high range (`gain_high`) | 14.5 to 17.5 dB | 15.51 to 16.65 dB | all corners |
-| bandwidth, high range (`bandwidth_high`) | at least 10 GHz | 18.4 GHz | slow_hot |
-| AC gain, low range (`gain_low`) | 6.5 to 9.5 dB | 8.04 to 8.13 dB | all corners |
-| bandwidth, low range (`bandwidth_low`) | at least 18 GHz | 30.3 GHz | slow_hot |
-| overshoot, high range (`overshoot_high`) | at most 10 % | 0.39 % | slow_hot |
-| overshoot, low range (`overshoot_low`) | at most 10 % | 6.8 % | typical |
-| common-mode loop phase margin (`cmfb_phase_margin`) | at least 50 deg | 78 deg | fast_cold |
-| common mode after power-up (`startup`) | at most 60 mV | 9.7 mV | slow_hot |
+| step gain, high range, typical (`function_typical`) | 14.5 to 17.5 dB | 16.07 dB | typical |
+| step gain, high range (`function_corners`) | 14.5 to 17.5 dB | 15.36 to 16.33 dB | all corners |
+| AC gain, high range (`gain_high`) | 14.5 to 17.5 dB | 15.59 to 16.85 dB | all corners |
+| bandwidth, high range (`bandwidth_high`) | at least 10 GHz | 15.9 GHz | slow_hot |
+| AC gain, low range (`gain_low`) | 6.5 to 9.5 dB | 8.18 to 8.35 dB | all corners |
+| bandwidth, low range (`bandwidth_low`) | at least 18 GHz | 23.9 GHz | slow_hot |
+| overshoot, high range (`overshoot_high`) | at most 10 % | 0.19 % | slow_hot |
+| overshoot, low range (`overshoot_low`) | at most 10 % | 3.4 % | typical |
+| common-mode loop phase margin (`cmfb_phase_margin`) | at least 50 deg | 77.9 deg | fast_cold |
+| common mode after power-up (`startup`) | at most 60 mV | 6.6 mV | slow_hot |
 | largest npn13G2 VCE, step (`vce_max`) | at most 1.5 V | 1.40 V | fast_hot |
-| largest npn13G2 VCE, power-up (`vce_max_powerup`) | at most 1.5 V | 1.42 V | fast_cold |
-| offset yield, 40 seeds (`offset_yield`) | at least 0.95 | 0.825, unmet | slow_cold |
+| largest npn13G2 VCE, power-up (`vce_max_powerup`) | at most 1.5 V | 1.41 V | fast_cold |
+| offset yield, 40 seeds (`offset_yield`) | at least 0.95 | 0.975 (39 of 40) | slow_cold |
 | common-mode yield, 40 seeds (`cm_yield`) | at least 0.95 | 1.0 | slow_cold |
-| power (`power`) | at most 220 mW | 196.8 mW | typical |
-| model bandwidth error (`model_bandwidth`, model) | at most 10 % | 1.9 % | slow_cold |
-| model high-range gain (`model_gain_high`, model) | 14.5 to 17.5 dB | 15.86 to 16.84 dB | all corners |
-| input return loss to 8 GHz (`input_return_loss`, stretch) | at least 10 dB | 14.5 dB | slow_hot |
-| noise figure at 5 GHz (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 10.3 dB | slow_hot |
-| step tail from 1 to 20 ns (`step_tail`, stretch) | at most 1 % | 0.76 % | fast_cold |
+| power (`power`) | at most 220 mW | 198.9 mW | typical |
+| model bandwidth error (`model_bandwidth`, model) | at most 10 % | 3.0 % | slow_cold |
+| model high-range gain (`model_gain_high`, model) | 14.5 to 17.5 dB | 15.92 to 17.12 dB | all corners |
+| input return loss to 8 GHz (`input_return_loss`, stretch) | at least 10 dB | 11.6 dB | slow_hot |
+| noise figure at 5 GHz (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 9.4 dB | slow_hot |
+| step tail from 1 to 20 ns (`step_tail`, stretch) | at most 1 % | 0.40 % | fast_cold |
+| 200 mV against 100 mV step gain (`compression_high`, stretch) | at least -1 dB | -2.88 dB, unmet | slow_cold |
 
-`signoff run signoff/elmtaper_core.toml` checks the drawn core alone and ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 18.4 GHz at slow_hot with the core extracted. The offset yield misses its limit after three recorded attempts (`doc/notes/offset-yield.md`), because the ladder's density is held by the CE and CB headroom at fast_hot and its unit count by the power limit. It stands in `signoff/pending`, which CI prints, and `signoff run` ends in SIGNOFF OPEN. The list also holds three crossing runs (outside CI) that found no operating point. The datasheet is `doc/datasheet.md`.
+`signoff run signoff/elmtaper.toml` ends in SIGNOFF PASS, and `signoff run signoff/elmtaper_core.toml`, which checks the drawn core alone, ends in SIGNOFF PASS too: zero DRC errors, an LVS match, and a high-range bandwidth of 15.9 GHz at slow_hot with the core extracted. Over 200 seeds at slow_cold the offset yield is 99.5 %, with an output sigma of 10.2 mV in the high range (`doc/notes/offset-yield.md`). The stretch row `compression_high` is missed at the cold corners and at typical; a stretch row does not fail the run, and the miss stands in `signoff/pending`, which CI prints, with the other open items: the model's high-range gain 0.03 dB over its window at one crossing (outside CI), and the current density inside the kit's CB cell. Every bench finds its operating point at the five corners, at the ten crossings (`make crossings`) and on a 27-point grid over process, supply and temperature (`make grid`), with the core extracted (`doc/notes/operating-point.md`). The datasheet is `doc/datasheet.md`.
 
 ![Drawn core, rendered by make picture](doc/img/core_layout.png)
 
-The drawn ladder and cascode core, 140 x 122 um (17,034 um2), with the ladder below and the cascode above (`doc/notes/core-layout.md`).
+The drawn ladder and cascode core, 140 x 173.2 um (24,248 um2, the `area_um2` figure of `signoff run signoff/elmtaper_core.toml`), with the ladder below and the cascode above (`doc/notes/core-layout.md`).
 
 ## Getting started
 
@@ -71,7 +72,8 @@ make test   # draw the core, run the unit tests, then signoff run on every confi
 |---|---|
 | `make layout` | draws the core (`build/layout/core.gds`) from the Tcl scripts in `layout/` |
 | `make picture` | renders the drawn core to `doc/img/core_layout.png` |
-| `make crossings` | runs each block's shortest bench at the crossing corners (`doc/notes/crossings.md`) |
+| `make crossings` | runs every bench at the ten crossing corners and prints a table (`doc/notes/crossings.md`) |
+| `make grid` | runs every bench on a 27-point grid over process, supply and temperature (`doc/notes/operating-point.md`) |
 | `make offset-contributions` | the offset of each device group at slow_cold (`doc/notes/offset-yield.md`) |
 | `make tail-study` | the thermal tail of the step by group (`doc/notes/step-tail.md`) |
 | `make noise-contributions` | the noise of each device group at typical (`doc/notes/noise.md`) |

@@ -2,31 +2,30 @@
 
 | Parameter | Row | Limit | Least | Typical | Greatest | Unit | Corners | Netlist | Status |
 |---|---|---|---:|---:|---:|---|---|---|---|
-| Step gain, high range | `function_corners`, `function_typical` | 14.5 to 17.5 | 15.29 | 15.94 | 16.17 | dB | all five | extracted | met |
-| Gain at 100 MHz, high range | `gain_high` | 14.5 to 17.5 | 15.51 | 16.25 | 16.65 | dB | all five | extracted | met |
-| Gain at 100 MHz, low range | `gain_low` | 6.5 to 9.5 | 8.039 | 8.131 | 8.131 | dB | all five | extracted | met |
-| -3 dB bandwidth, high range | `bandwidth_high` | at least 10 | 18.44 | 23.49 | 28.95 | GHz | all five | extracted | met |
-| -3 dB bandwidth, high range, core configuration | `bandwidth_high` (elmtaper_core) | at least 10 | 18.44 | 23.49 | 28.95 | GHz | all five | extracted | met |
-| -3 dB bandwidth, low range | `bandwidth_low` | at least 18 | 30.26 | 42.62 | 57.63 | GHz | all five | extracted | met |
-| Step overshoot, high range | `overshoot_high` | at most 10 | 0.005118 | 0.1818 | 0.3919 | % | all five | extracted | met |
-| Step overshoot, low range | `overshoot_low` | at most 10 | 5.349 | 6.814 | 6.814 | % | all five | extracted | met |
-| Step change from 1 ns to 20 ns, high range | `step_tail` | at most 1 | -0.5186 | 0.09961 | 0.7642 | % | all five | extracted | met (stretch) |
-| Differential input return loss to 8 GHz | `input_return_loss` | at least 10 | 14.46 | 15.64 | 16.06 | dB | all five | extracted | met (stretch) |
-| Noise figure at 5 GHz, high range | `noise_figure` | at most 12 | 7.59 | 8.829 | 10.33 | dB | all five | extracted | met (stretch) |
-| Common-mode loop phase margin | `cmfb_phase_margin` | at least 50 | 78.2 | 83.33 | 91.4 | deg | all five | extracted | met |
-| Output common-mode error after power-up | `startup` | at most 60 | 2.108 | 4.764 | 9.694 | mV | all five | extracted | met |
-| Offset yield, within 30 mV in both ranges | `offset_yield` | at least 0.95 | 0.825 | - | 0.825 | share | slow_cold, mean of 40 samples | extracted | **unmet** |
+| Step gain, high range | `function_corners`, `function_typical` | 14.5 to 17.5 | 15.36 | 16.07 | 16.33 | dB | all five | extracted | met |
+| Gain at 100 MHz, high range | `gain_high` | 14.5 to 17.5 | 15.59 | 16.38 | 16.85 | dB | all five | extracted | met |
+| Gain at 100 MHz, low range | `gain_low` | 6.5 to 9.5 | 8.177 | 8.274 | 8.35 | dB | all five | extracted | met |
+| -3 dB bandwidth, high range | `bandwidth_high` | at least 10 | 15.89 | 20.34 | 25.03 | GHz | all five | extracted | met |
+| -3 dB bandwidth, high range, core configuration | `bandwidth_high` (elmtaper_core) | at least 10 | 15.89 | 20.34 | 25.03 | GHz | all five | extracted | met |
+| -3 dB bandwidth, low range | `bandwidth_low` | at least 18 | 23.94 | 34.32 | 46.83 | GHz | all five | extracted | met |
+| Step overshoot, high range | `overshoot_high` | at most 10 | 0.01866 | 0.06925 | 0.1932 | % | all five | extracted | met |
+| Step overshoot, low range | `overshoot_low` | at most 10 | 2.546 | 3.429 | 3.429 | % | all five | extracted | met |
+| Step change from 1 ns to 20 ns, high range | `step_tail` | at most 1 | -0.3191 | 0.0359 | 0.3983 | % | all five | extracted | met (stretch) |
+| Differential input return loss to 8 GHz | `input_return_loss` | at least 10 | 11.55 | 12.82 | 13.57 | dB | all five | extracted | met (stretch) |
+| Noise figure at 5 GHz, high range | `noise_figure` | at most 12 | 6.816 | 7.922 | 9.369 | dB | all five | extracted | met (stretch) |
+| Common-mode loop phase margin | `cmfb_phase_margin` | at least 50 | 77.89 | 82.93 | 88.84 | deg | all five | extracted | met |
+| Output common-mode error after power-up | `startup` | at most 60 | 1.207 | 3.893 | 6.645 | mV | all five | extracted | met |
+| Offset yield, within 30 mV in both ranges | `offset_yield` | at least 0.95 | 0.975 | - | 0.975 | share | slow_cold, mean of 40 samples | extracted | met |
 | Common-mode yield, within 60 mV in both ranges | `cm_yield` | at least 0.95 | 1 | - | 1 | share | slow_cold, mean of 40 samples | extracted | met |
-| Largest npn13G2 VCE, idle and high-range step | `vce_max` | at most 1.5 | 1.124 | 1.194 | 1.399 | V | all five | extracted | met |
-| Largest npn13G2 VCE, supply ramp | `vce_max_powerup` | at most 1.5 | 1.126 | 1.302 | 1.425 | V | all five | extracted | met |
-| Supply power | `power` | at most 220 | 196.8 | 196.8 | 196.8 | mW | typical | extracted | met |
-| Model DC gain, high range | `model_gain_high` | 14.5 to 17.5 | 15.86 | 16.53 | 16.84 | dB | all five | model | met |
-| Model bandwidth error against the transistors | `model_bandwidth` | at most 10 | 0.5085 | 0.8013 | 1.875 | % | all five | model | met |
+| Largest npn13G2 VCE, idle and high-range step | `vce_max` | at most 1.5 | 1.087 | 1.198 | 1.395 | V | all five | extracted | met |
+| Largest npn13G2 VCE, supply ramp | `vce_max_powerup` | at most 1.5 | 1.109 | 1.29 | 1.413 | V | all five | extracted | met |
+| Supply power | `power` | at most 220 | 198.9 | 198.9 | 198.9 | mW | typical | extracted | met |
+| Model DC gain, high range | `model_gain_high` | 14.5 to 17.5 | 15.92 | 16.67 | 17.12 | dB | all five | model | met |
+| Model bandwidth error against the transistors | `model_bandwidth` | at most 10 | 0.9649 | 2.631 | 2.959 | % | all five | model | met |
+| compression_high.gain_change_db | `compression_high` | at least -1 | -2.878 | -1.439 | -0.9119 | dB | all five | extracted | **unmet** (stretch) |
 
-The run in `build/signoff/elmtaper` ended SIGNOFF OPEN.
+The run in `build/signoff/elmtaper` ended SIGNOFF PASS.
 
 These rows are unmet:
 
-- Offset yield, within 30 mV in both ranges, 0.825 against at least 0.95
-
-Pending, as signoff/pending gives it for `offset_yield`: out of reach after three recorded attempts: 0.825 (33 of 40) with the core extracted, best 0.925 (37 of 40) on the schematic, about 84 % over 200 seeds; halving the ladder density meets it but takes 120 mV of the CE and CB headroom at fast_hot, and more units at the same density need 110 mW more.
+- compression_high.gain_change_db, -2.878 to -0.9119 dB against at least -1

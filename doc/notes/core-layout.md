@@ -59,7 +59,7 @@ The collector stacks assume that one end of a bar takes the whole unit current, 
 
 The vcc plane is split by a 0.6 um gap between the second and third EF1 rows, and the side pads join the two parts. Metal5 that is wider than 30 um in both directions needs slits (Slt.c.M5), and the plane over all six EF1 rows would be 41 um tall.
 
-The ladder's wiring is kept low on e1 and inp, because the capacitance on e1 costs the most bandwidth of all the ladder nets. The p and n base tracks run side by side along every row, so the four tracks between a pair of rows are spread to a 1.31 um pitch. The emitter bands are 1.64 um wide, and no band faces a band of the other side of the same stage across two pairs. A first drawing of the present rows had the tracks on a 0.6 um pitch, 1.96 um bands and one band order in every pair, and its extracted high-range bandwidth was 17.13 GHz at slow_hot (17.45 GHz now).
+The ladder's wiring is kept low on e1 and inp, because the capacitance on e1 costs the most bandwidth of all the ladder nets. The p and n base tracks run side by side along every row, so the four tracks between a pair of rows are spread to a 1.31 um pitch. The emitter bands are 1.64 um wide, and no band faces a band of the other side of the same stage across two pairs. A first drawing of the present rows had the tracks on a 0.6 um pitch, 1.96 um bands and one band order in every pair, and its extracted high-range bandwidth was 17.13 GHz at slow_hot, against 17.45 GHz with the wider pitch, both before the CE pair and the loads were redrawn (the present core gives 15.9 GHz, below).
 
 | Extracted wiring capacitance | First drawing | Now |
 |---|---|---|
@@ -151,7 +151,7 @@ The emitter side is drawn for little wiring capacitance on sp, sn, mp and mn, be
 | between xp and xn | 15 fF | 13 fF |
 | between cn and cp | 0.9 fF | 1.1 fF |
 
-Twice the CE units and straps twice as long add 24 fF to sp. Of its 77 fF, 25 fF is to e2p and 13 fF to xp, which move with sp or hardly at all, and 23 fF is to gnd. With the first drawing the low-range step overshot by 25.9 % at typical. It now overshoots by 4.7 % at typical and 4.5 % at fast_cold, against 4.0 % on the schematic. Note that the capacitance on cn and cp damps that overshoot, and without it the step would overshoot by 9 % at typical. The xp and xn buses lie 2.4 um apart and narrow to a Metal4 line where they carry little current. The extracted high-range bandwidth is 16.8 GHz at slow_hot, against 22.6 GHz on the schematic. Most of that loss is the capacitance on cn and cp (3.3 GHz), on e2p and e2n (0.9 GHz) and on xp and xn (0.6 GHz).
+Twice the CE units and straps twice as long add 24 fF to sp. Of its 77 fF, 25 fF is to e2p and 13 fF to xp, which move with sp or hardly at all, and 23 fF is to gnd. With the first drawing the low-range step overshot by 25.9 % at typical. In `signoff run signoff/elmtaper.toml` on the present drawing (core extracted) it overshoots by 3.4 % at typical, its worst corner, and by 2.5 to 3.4 % over the five corners. Note that the capacitance on cn and cp damps that overshoot. The xp and xn buses lie 2.4 um apart and narrow to a Metal4 line where they carry little current. The extracted high-range bandwidth in the same run is 15.9 GHz at slow_hot. An earlier drawing with 16 CE units a side gave 16.8 GHz against 22.6 GHz on its schematic, and most of that loss was the capacitance on cn and cp (3.3 GHz), on e2p and e2n (0.9 GHz) and on xp and xn (0.6 GHz).
 
 ## Checks
 

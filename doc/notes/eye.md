@@ -51,25 +51,25 @@ The model bench gave these high-range bandwidths on transistors, so slow_hot is 
 
 | Corner | bw_h_ghz (GHz) | bw_l_ghz (GHz) |
 |---|---:|---:|
-| typical | 23.55 | 49.66 |
-| slow_cold | 20.22 | 44.06 |
-| slow_hot | 18.37 | 35.64 |
-| fast_hot | 25.30 | 50.51 |
-| fast_cold | 29.30 | 66.90 |
+| typical | 20.34 | 34.32 |
+| slow_cold | 18.08 | 31.94 |
+| slow_hot | 15.89 | 23.94 |
+| fast_hot | 20.81 | 31.66 |
+| fast_cold | 25.03 | 46.83 |
 
 | Command | Netlist | Range | Corner | Height (% of swing) | Width (% of UI) | Swing (mV) | Sampling delay (ps) |
 |---|---|---|---|---:|---:|---:|---:|
-| `make eye` | model | high | typical | 99.96 | 99.95 | 649.3 | 19.1 |
-| `make eye` | model | low | typical | 99.82 | 99.89 | 255.1 | 15.4 |
-| `make eye` | model | high | slow_hot | 99.68 | 99.85 | 602.9 | 22.7 |
-| `make eye` | model | low | slow_hot | 99.72 | 99.79 | 255.3 | 18.6 |
-| `make eye-transistors` | model | high | typical | 99.96 | 99.95 | 649.3 | 19.1 |
-| `make eye-transistors` | extracted transistors | high | typical | 99.92 | 99.94 | 644.1 | 25.3 |
+| `make eye` | model | high | typical | 99.11 | 99.98 | 659.0 | 19.1 |
+| `make eye` | model | low | typical | 99.95 | 99.96 | 259.6 | 15.6 |
+| `make eye` | model | high | slow_hot | 97.49 | 99.90 | 611.3 | 22.6 |
+| `make eye` | model | low | slow_hot | 99.90 | 99.89 | 260.6 | 17.6 |
+| `make eye-transistors` | model | high | typical | 99.11 | 99.98 | 659.0 | 19.1 |
+| `make eye-transistors` | extracted transistors | high | typical | 99.40 | 99.97 | 653.5 | 28.8 |
 
 The sampling delay is the time from the middle of a sent symbol at the source to the sampling instant. The swing is the settled differential output for the 100 mV input swing.
 
-At 20 GBd the eye is open to within 0.4 % in height and width in every case, so the amplifier's settling leaves almost no intersymbol interference at the centre of the eye. In the high range at typical the model and the extracted transistors agree within 0.04 points in height and 0.01 points in width, and the model's swing is 0.8 % larger. The model has no pure delay, so its eye arrives about 6 ps earlier than that of the transistors.
+At 20 GBd the eye is open to within 2.6 % in height and 0.2 % in width in every case, so the amplifier's settling leaves little intersymbol interference at the centre of the eye. The least height is 97.5 %, in the high range at slow_hot, the corner of least bandwidth (15.9 GHz). In the high range at typical the model and the extracted transistors agree within 0.3 points in height and 0.01 points in width, and the model's swing is 0.8 % larger. The model has no pure delay, so its eye arrives about 10 ps earlier than that of the transistors. These figures are from `make eye` and `make eye-transistors` on the circuit with EF1 36, EF2 30 and CE 32 units a side and the core extracted.
 
-In the low range the extracted transistors overshoot a step by at most 6.8 % (`overshoot_low` of `signoff run`), and the ringing has died out by the sampling instant.
+In the low range the extracted transistors overshoot a step by at most 3.4 % (`overshoot_low` of `signoff run`), and the ringing has died out by the sampling instant.
 
 ![Eye of the model, high range, typical](../img/eye_high_typical.png)

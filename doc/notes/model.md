@@ -103,39 +103,40 @@ tclsh tests/run_fit.tcl
 
 ## Results
 
-The figures below are from the model fitted to the transistor run with the core extracted from its drawn layout and the other five blocks as schematics. They come from `signoff run signoff/elmtaper.toml -j 2 --out build/signoff/model_run`, in which `model_bandwidth` and `model_gain_high` held at every corner. The same run failed on rows outside the model (`overshoot_low` at slow_hot and both mismatch rows, where the transistor operating point did not converge).
+The figures below are from the model fitted to the transistor run with the core extracted from its drawn layout (EF1 36, EF2 30 and CE 32 units a side) and the other five blocks as schematics. They come from the `model` bench of `signoff run signoff/elmtaper.toml`, the run that the README's table gives, in which every row held and which ended SIGNOFF PASS. They are copied from each corner's `command.log` under `build/signoff/elmtaper/spec/model`.
 
 High range:
 
 | Corner | gain_h_db | fp1_h_ghz | fp2_h_ghz | f0_h_ghz | q_h | fz_h_ghz | tail_h_pct | delay_h_ps | fit_h_rms_db |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| typical | 16.53 | 102.3 | 102.4 | 34.7 | 0.572 | 435.6 | -0.22 | 2.13 | 0.004 |
-| slow_cold | 16.83 | 5.5 | 54.8 | 31.0 | 0.564 | 5.6 | -0.64 | 2.89 | 0.004 |
-| slow_hot | 15.86 | 61.8 | 66.1 | 26.4 | 0.593 | 353.6 | 0.69 | 2.92 | 0.003 |
-| fast_hot | 15.94 | 99.6 | 101.7 | 37.3 | 0.582 | 501.3 | 0.54 | 1.81 | 0.003 |
-| fast_cold | 16.84 | 71.1 | 71.1 | 41.9 | 0.522 | 39.5 | -1.25 | 1.81 | 0.005 |
+| typical | 16.67 | 25.1 | 10000.0 | 31.5 | 0.598 | 36.9 | -0.10 | 4.91 | 0.009 |
+| slow_cold | 17.12 | 20.2 | 10000.0 | 27.5 | 0.578 | 25.4 | -0.36 | 5.52 | 0.008 |
+| slow_hot | 15.96 | 19.6 | 4456.4 | 23.6 | 0.630 | 33.2 | 0.41 | 6.99 | 0.011 |
+| fast_hot | 15.92 | 25.7 | 10000.0 | 31.7 | 0.619 | 40.9 | 0.33 | 4.67 | 0.010 |
+| fast_cold | 16.97 | 20.9 | 10000.0 | 38.3 | 0.543 | 21.8 | -0.67 | 3.57 | 0.010 |
 
 Low range:
 
 | Corner | gain_l_db | fp1_l_ghz | fp2_l_ghz | f0_l_ghz | q_l | fz_l_ghz | tail_l_pct | delay_l_ps | fit_l_rms_db |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| typical | 8.49 | 31.7 | 31.7 | 43.9 | 0.664 | 10.6 | 0.85 | 2.52 | 0.026 |
-| slow_cold | 8.48 | 28.2 | 28.2 | 39.5 | 0.643 | 9.5 | 0.72 | 2.88 | 0.023 |
-| slow_hot | 8.44 | 23.3 | 23.3 | 32.0 | 0.722 | 9.3 | 1.30 | 3.64 | 0.028 |
-| fast_hot | 8.47 | 33.7 | 33.7 | 44.8 | 0.684 | 11.9 | 1.10 | 2.24 | 0.022 |
-| fast_cold | 8.43 | 42.4 | 42.4 | 61.3 | 0.589 | 12.0 | 0.22 | 1.80 | 0.016 |
+| typical | 8.60 | 21.8 | 10000.0 | 35.7 | 0.626 | 18.3 | 0.21 | 5.05 | 0.059 |
+| slow_cold | 8.69 | 10000.0 | 10000.0 | 31.8 | 0.692 | 83.7 | 0.16 | 6.75 | 0.071 |
+| slow_hot | 8.56 | 10000.0 | 10000.0 | 24.8 | 0.676 | 97.2 | 0.48 | 8.62 | 0.055 |
+| fast_hot | 8.51 | 10000.0 | 10000.0 | 33.8 | 0.673 | 129.4 | 0.30 | 5.74 | 0.055 |
+| fast_cold | 8.54 | 41.0 | 10000.0 | 45.5 | 0.577 | 25.5 | -0.12 | 3.63 | 0.067 |
 
 Shared parameters and bandwidths:
 
 | Corner | tau_tail_ns | i_supply_ma | r_iref_kohm | bw_h_ghz | bw_h_model_ghz | bw_l_ghz | bw_l_model_ghz | bw_error_pct |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| typical | 10.97 | 57.03 | 15.29 | 23.55 | 23.44 | 49.66 | 49.47 | 0.48 |
-| slow_cold | 10.94 | 50.88 | 15.18 | 20.22 | 20.03 | 44.06 | 43.51 | 1.24 |
-| slow_hot | 11.16 | 55.34 | 17.84 | 18.37 | 18.20 | 35.64 | 35.35 | 0.90 |
-| fast_hot | 11.16 | 63.57 | 15.84 | 25.30 | 25.40 | 50.51 | 50.86 | 0.70 |
-| fast_cold | 11.02 | 58.30 | 13.25 | 29.30 | 29.53 | 66.90 | 67.66 | 1.14 |
+| typical | 10.12 | 57.66 | 15.29 | 20.34 | 20.22 | 34.32 | 33.42 | 2.63 |
+| slow_cold | 11.08 | 51.50 | 15.18 | 18.08 | 17.88 | 31.94 | 30.99 | 2.96 |
+| slow_hot | 11.28 | 56.06 | 17.84 | 15.89 | 15.74 | 23.94 | 23.27 | 2.77 |
+| fast_hot | 11.25 | 64.23 | 15.84 | 20.81 | 20.83 | 31.66 | 31.35 | 0.96 |
+| fast_cold | 11.24 | 58.83 | 13.25 | 25.03 | 25.13 | 46.83 | 46.25 | 1.23 |
 
-The largest bandwidth error is 1.24 %, at slow_cold. The figures follow the drawn core, so they move when the layout does.
+
+A pole at 10000 GHz is the upper bound of the fit and means that the range shows no such pole; the pole pair and the zero then carry the shape. The largest bandwidth error is 2.96 %, at slow_cold, and the model's high-range gain spans 15.92 to 17.12 dB. The figures follow the drawn core, so they move when the layout does.
 
 ## Planted fault
 
