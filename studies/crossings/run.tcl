@@ -89,11 +89,13 @@ foreach block [regexp -all -inline {\[\[(?:bench|spec|corner)\]\][^\[]*} $text] 
         }
     }
 }
-foreach {what list} {corners $corners benches $benches} {
-    if {[llength [subst $list]] == 0} {
-        puts stderr "$study: no $what in $config"
-        exit 1
-    }
+if {[llength $corners] == 0} {
+    puts stderr "$study: no corners in $config"
+    exit 1
+}
+if {[llength $benches] == 0} {
+    puts stderr "$study: no benches in $config"
+    exit 1
 }
 foreach {row source} $columns {
     if {$source ni $benches} {

@@ -62,7 +62,7 @@ The drawn ladder and cascode core, 140 x 173.2 um (24,248 um2, the `area_um2` fi
 You need the tools listed below on the machine. Two commands do the rest:
 
 ```
-make        # netlist the schematics, build the model, run every bench at typical, print the results
+make        # netlist the schematics, draw the core, build the model, run every bench at typical, print the results
 make test   # draw the core, run the unit tests, then signoff run on every configuration in signoff/
 ```
 

@@ -23,7 +23,7 @@ Both in `benches/nodeset.inc`, so every bench that needs an operating point gets
 - The follower and cascode nodes are held near their bias as well (e1 at vdd - 0.82 V, e2 at vdd - 1.64 V, the CE emitters and switch nodes at vdd - 2.44 V, the CB emitters at 0.757 vdd - 0.88 V), so that the first iterates stay small.
 - `.option noopiter` skips the plain Newton attempt and starts from dynamic gmin stepping, which recovers from the NaN; true gmin and source stepping stay as fall-backs.
 
-The noise bench at typical now converges and gives 7.92 dB; the other twelve benches at typical give the same figures as before to the printed digits (`signoff sim ... --corner typical --samples 0`, one folder a bench).
+The noise bench at typical now converges and gives 7.92 dB (`signoff sim signoff/elmtaper.toml noise --corner typical`, core extracted). The start changes where the solver begins, not the circuit: the worst figure of every row in `signoff run signoff/elmtaper.toml` after the change agrees with the run before it to the three or four digits kept from that run (for example 15.89 GHz high-range bandwidth at slow_hot, 0.975 offset yield, 198.9 mW). Only that agreement was checked, not each figure to its last digit.
 
 ## Coverage
 
