@@ -57,6 +57,7 @@ unit-test:
 	tclsh tests/run_meas.tcl
 	tclsh tests/density/parse.tcl
 	tclsh tests/run_fit.tcl
+	tclsh tests/run_probe.tcl
 	tclsh tests/run_eye.tcl
 
 signoff: netlist layout model

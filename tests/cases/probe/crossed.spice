@@ -1,0 +1,7 @@
+* one EF2 unit drawn from e1p onto e2n
+.subckt core inp inn cp cn vcc rail vcb bias_f bias_ce cmfb_ctl gain_high gnd
+X2 rail e1p e2p gnd npn13g2 nx=1
+X3 rail e1n e2n gnd npn13g2 nx=1
+X5 rail e1p e2n gnd npn13g2 nx=1
+X7 rail e1n e2n gnd npn13g2 nx=1
+.ends core

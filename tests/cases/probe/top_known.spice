@@ -1,0 +1,5 @@
+* top level
+.subckt elmtaper inp inn outp outn gain_high vcm iref vcc gnd
+xterm inp inn vcc gnd input_termination
+xcore inp inn cp cn vcc rail vcb bias_f bias_ce cmfb_ctl gain_high gnd core
+.ends elmtaper
