@@ -9,7 +9,7 @@ PCELLS := build/layout/pcells/done
 JOBS ?= 4
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/elmtaper.toml)
 
-.PHONY: all netlist model layout picture test unit-test signoff density crossings grid noise-contributions tail-study offset-contributions eye eye-transistors datasheet clean
+.PHONY: all netlist model layout picture test unit-test signoff density crossings grid noise-contributions follower-attempts tail-study offset-contributions eye eye-transistors datasheet clean
 
 all: netlist layout model
 	@test -n "$(BENCHES)" || { echo "no benches in signoff/elmtaper.toml"; exit 1; }
@@ -79,6 +79,9 @@ grid: netlist layout model
 
 noise-contributions: netlist
 	tclsh studies/noise/contributions.tcl build/noise
+
+follower-attempts: netlist layout
+	tclsh studies/follower/attempts.tcl build/follower $(JOBS)
 
 tail-study: netlist
 	tclsh studies/tail/study.tcl build/tail

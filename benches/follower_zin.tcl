@@ -18,16 +18,8 @@ proc progress {text} {
     flush stdout
 }
 
-# Check what signoff provides
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SPICE_USERINIT_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set, so run this bench through signoff"
-    }
-}
-set folder [file normalize $env(SIGNOFF_DIR)]
-set corner $env(SIGNOFF_CORNER)
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
+# Read what signoff provides
+lassign [signoff_setup] folder corner header netlist
 file mkdir $folder
 
 # Move the EF2 bases and the core's inputs onto probe nets

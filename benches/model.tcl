@@ -19,16 +19,8 @@ proc progress {text} {
 
 source [file join $root scripts simulate.tcl]
 
-# Check what signoff provides
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SPICE_USERINIT_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set, so run this bench through signoff"
-    }
-}
-set folder [file normalize $env(SIGNOFF_DIR)]
-set corner $env(SIGNOFF_CORNER)
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
+# Read what signoff provides
+lassign [signoff_setup] folder corner header netlist
 set osdi [file join $root build model elmtaper.osdi]
 if {![file isfile $osdi]} {
     fail "no $osdi, run make model first"

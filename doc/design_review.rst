@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. R9 to R14 come from the review of the first circuit, L1 and L2 from the extraction of the drawn core, and R15 to R19 from the review of the drawn core. Unless a row says otherwise, figures are from ``signoff run signoff/elmtaper.toml`` with the core extracted and the other blocks as schematics.
+The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. R9 to R14 come from the review of the first circuit, L1 and L2 from the extraction of the drawn core, R15 to R19 from the review of the drawn core, and R21 from a bench of the followers' input impedance. Unless a row says otherwise, figures are from ``signoff run signoff/elmtaper.toml`` with the core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,8 @@ The architecture was reviewed before any circuit existed, against the specificat
      - Minor
      - Every figure in the notes names the run and the circuit it was made on.
      - the notes
+   * - R21
+     - Every corner, core extracted: each follower's input resistance is negative, down to -187 ohm (EF2, fast_hot).
+     - Minor
+     - None in this structure, which needs each emitter load's time constant under 1/omega_T. Three load cuts missed.
+     - ``follower_input_resistance``, listed open

@@ -1,6 +1,18 @@
 # ngspice runs of the command benches
 # A script that sources this file defines fail and sets folder.
 
+# Check what signoff provides and return the run folder, corner, header and netlist
+proc signoff_setup {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SPICE_USERINIT_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set, so run this bench through signoff"
+        }
+    }
+    return [list [file normalize $env(SIGNOFF_DIR)] $env(SIGNOFF_CORNER) \
+        [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)]]
+}
+
 # Run one deck in the bench folder and read the figures it prints
 proc simulate {name deck {init ""}} {
     global folder env

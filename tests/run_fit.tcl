@@ -10,19 +10,7 @@ set cases [file join tests cases fit]
 set folder [file join build tests fit]
 file mkdir $folder
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
+source [file join tests report.tcl]
 
 # Complex product and quotient of {real imaginary} pairs
 proc times {a b} {

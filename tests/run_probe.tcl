@@ -8,19 +8,7 @@ cd $root
 source [file join benches probe.tcl]
 set cases [file join tests cases probe]
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
+source [file join tests report.tcl]
 
 proc lines {path} {
     set handle [open $path]

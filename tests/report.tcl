@@ -1,0 +1,15 @@
+# Pass and fail counts of the Tcl test scripts
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}

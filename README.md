@@ -41,6 +41,7 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 | common mode after power-up (`startup`) | at most 60 mV | 6.6 mV | slow_hot |
 | largest npn13G2 VCE, step (`vce_max`) | at most 1.5 V | 1.40 V | fast_hot |
 | largest npn13G2 VCE, power-up (`vce_max_powerup`) | at most 1.5 V | 1.41 V | fast_cold |
+| least real part of a follower's differential input impedance, 0.1 to 300 GHz (`follower_input_resistance`) | above 0 ohm | -187.1 ohm, unmet | fast_hot |
 | offset yield, 40 seeds (`offset_yield`) | at least 0.95 | 0.975 (39 of 40) | slow_cold |
 | common-mode yield, 40 seeds (`cm_yield`) | at least 0.95 | 1.0 | slow_cold |
 | power (`power`) | at most 220 mW | 198.9 mW | typical |
@@ -51,7 +52,7 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 | step tail from 1 to 20 ns (`step_tail`, stretch) | at most 1 % | 0.40 % | fast_cold |
 | 200 mV against 100 mV step gain (`compression_high`, stretch) | at least -1 dB | -2.88 dB, unmet | slow_cold |
 
-`signoff run signoff/elmtaper.toml` ends in SIGNOFF PASS, and `signoff run signoff/elmtaper_core.toml`, which checks the drawn core alone, ends in SIGNOFF PASS too: zero DRC errors, an LVS match, and a high-range bandwidth of 15.9 GHz at slow_hot with the core extracted. Over 200 seeds at slow_cold the offset yield is 99.5 %, with an output sigma of 10.2 mV in the high range (`doc/notes/offset-yield.md`). The stretch row `compression_high` is missed at the cold corners and at typical; a stretch row does not fail the run, and the miss stands in `signoff/pending`, which CI prints, with the other open items: the model's high-range gain 0.03 dB over its window at one crossing (outside CI), and the current density inside the kit's CB cell. Every bench finds its operating point at the five corners, at the ten crossings (`make crossings`) and on a 27-point grid over process, supply and temperature (`make grid`), with the core extracted (`doc/notes/operating-point.md`). The datasheet is `doc/datasheet.md`.
+`signoff run signoff/elmtaper.toml` ends in SIGNOFF OPEN, because the row `follower_input_resistance` is missed at every corner and stands in `signoff/pending`. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band (EF2 -187.1 ohm at 2.0 GHz, fast_hot), and three recorded attempts that cut that load all missed. The row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). Every other row holds. `signoff run signoff/elmtaper_core.toml`, which checks the drawn core alone, ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 15.9 GHz at slow_hot with the core extracted. Over 200 seeds at slow_cold the offset yield is 99.5 %, with an output sigma of 10.2 mV in the high range (`doc/notes/offset-yield.md`). The stretch row `compression_high` is missed at the cold corners and at typical; a stretch row does not fail the run, and the miss stands in `signoff/pending`, which CI prints, with the other open items: the model's high-range gain 0.03 dB over its window at one crossing (outside CI), and the current density inside the kit's CB cell. Every bench finds its operating point at the five corners, at the ten crossings (`make crossings`) and on a 27-point grid over process, supply and temperature (`make grid`), with the core extracted (`doc/notes/operating-point.md`). The datasheet is `doc/datasheet.md`.
 
 ![Drawn core, rendered by make picture](doc/img/core_layout.png)
 
@@ -76,6 +77,7 @@ make test   # draw the core, run the unit tests, then signoff run on every confi
 | `make grid` | runs every bench on a 27-point grid over process, supply and temperature (`doc/notes/operating-point.md`) |
 | `make offset-contributions` | the offset of each device group at slow_cold (`doc/notes/offset-yield.md`) |
 | `make tail-study` | the thermal tail of the step by group (`doc/notes/step-tail.md`) |
+| `make follower-attempts` | the follower input impedance with the load cut three ways, and one unit against its load (`doc/notes/follower-input-resistance.md`) |
 | `make noise-contributions` | the noise of each device group at typical (`doc/notes/noise.md`) |
 | `make density` | the one-unit density study (`doc/notes/density.md`) |
 | `make model` | compiles the Verilog-A model to `build/model/elmtaper.osdi` |

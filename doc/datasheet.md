@@ -94,16 +94,20 @@ The table comes from the last `signoff run signoff/elmtaper.toml` (its spec fold
 | Common-mode yield, within 60 mV in both ranges | `cm_yield` | at least 0.95 | 1 | - | 1 | share | slow_cold, mean of 40 samples | extracted | met |
 | Largest npn13G2 VCE, idle and high-range step | `vce_max` | at most 1.5 | 1.087 | 1.198 | 1.395 | V | all five | extracted | met |
 | Largest npn13G2 VCE, supply ramp | `vce_max_powerup` | at most 1.5 | 1.109 | 1.29 | 1.413 | V | all five | extracted | met |
+| Least real part of a follower's differential input impedance, 0.1 to 300 GHz | `follower_input_resistance` | at least 0 | -187.1 | -167.5 | -147.1 | ohm | all five | extracted | **unmet** |
 | Supply power | `power` | at most 220 | 198.9 | 198.9 | 198.9 | mW | typical | extracted | met |
 | Model DC gain, high range | `model_gain_high` | 14.5 to 17.5 | 15.92 | 16.67 | 17.12 | dB | all five | model | met |
 | Model bandwidth error against the transistors | `model_bandwidth` | at most 10 | 0.9649 | 2.631 | 2.959 | % | all five | model | met |
 | compression_high.gain_change_db | `compression_high` | at least -1 | -2.878 | -1.439 | -0.9119 | dB | all five | extracted | **unmet** (stretch) |
 
-The run in `build/signoff/elmtaper` ended SIGNOFF PASS.
+The run in `build/signoff/elmtaper` ended SIGNOFF OPEN.
 
 These rows are unmet:
 
+- Least real part of a follower's differential input impedance, 0.1 to 300 GHz, -187.1 to -147.1 ohm against at least 0
 - compression_high.gain_change_db, -2.878 to -0.9119 dB against at least -1
+
+Pending, as signoff/pending gives it for `follower_input_resistance`: missed at every corner and out of reach in this structure: -187.1 ohm at fast_hot (EF2, 2.0 GHz) and -14.0 to -23.9 ohm for EF1, core extracted, at least 0; three recorded attempts that cut the followers' load (make follower-attempts) reached -27.3 ohm at best; see the note on the follower input resistance.
 <!-- end of electrical characteristics -->
 
 ## Typical curves
@@ -145,4 +149,4 @@ The eye of the model in the high range at typical, from `make eye`.
 
 ## Open items
 
-The rows marked unmet in the electrical characteristics are open. The one unmet row is the stretch row `compression_high`: at the cold corners and at typical, a 200 mV differential step settles at up to 2.9 dB less gain than a 100 mV step, so inputs above 100 mV are compressed there. The offset yield is met: 39 of 40 seeds at slow_cold, and 99.5 % over 200 seeds with an output sigma of 10.2 mV in the high range (`signoff sim signoff/elmtaper.toml mismatch --corner slow_cold --samples 200`, core extracted), so about 1 part in 200 leaves more than 30 mV of output offset at slow_cold.
+The rows marked unmet in the electrical characteristics are open. The row `follower_input_resistance` is missed at every corner. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band, down to -187.1 ohm for EF2 at fast_hot, and the row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). The overshoot and phase-margin rows and the AC peaking, where a resonance would show, hold at every corner. The stretch row `compression_high` is also unmet: at the cold corners and at typical, a 200 mV differential step settles at up to 2.9 dB less gain than a 100 mV step, so inputs above 100 mV are compressed there. The offset yield is met: 39 of 40 seeds at slow_cold, and 99.5 % over 200 seeds with an output sigma of 10.2 mV in the high range (`signoff sim signoff/elmtaper.toml mismatch --corner slow_cold --samples 200`, core extracted), so about 1 part in 200 leaves more than 30 mV of output offset at slow_cold.

@@ -19,13 +19,17 @@
 | Common-mode yield, within 60 mV in both ranges | `cm_yield` | at least 0.95 | 1 | - | 1 | share | slow_cold, mean of 40 samples | extracted | met |
 | Largest npn13G2 VCE, idle and high-range step | `vce_max` | at most 1.5 | 1.087 | 1.198 | 1.395 | V | all five | extracted | met |
 | Largest npn13G2 VCE, supply ramp | `vce_max_powerup` | at most 1.5 | 1.109 | 1.29 | 1.413 | V | all five | extracted | met |
+| Least real part of a follower's differential input impedance, 0.1 to 300 GHz | `follower_input_resistance` | at least 0 | -187.1 | -167.5 | -147.1 | ohm | all five | extracted | **unmet** |
 | Supply power | `power` | at most 220 | 198.9 | 198.9 | 198.9 | mW | typical | extracted | met |
 | Model DC gain, high range | `model_gain_high` | 14.5 to 17.5 | 15.92 | 16.67 | 17.12 | dB | all five | model | met |
 | Model bandwidth error against the transistors | `model_bandwidth` | at most 10 | 0.9649 | 2.631 | 2.959 | % | all five | model | met |
 | compression_high.gain_change_db | `compression_high` | at least -1 | -2.878 | -1.439 | -0.9119 | dB | all five | extracted | **unmet** (stretch) |
 
-The run in `build/signoff/elmtaper` ended SIGNOFF PASS.
+The run in `build/signoff/elmtaper` ended SIGNOFF OPEN.
 
 These rows are unmet:
 
+- Least real part of a follower's differential input impedance, 0.1 to 300 GHz, -187.1 to -147.1 ohm against at least 0
 - compression_high.gain_change_db, -2.878 to -0.9119 dB against at least -1
+
+Pending, as signoff/pending gives it for `follower_input_resistance`: missed at every corner and out of reach in this structure: -187.1 ohm at fast_hot (EF2, 2.0 GHz) and -14.0 to -23.9 ohm for EF1, core extracted, at least 0; three recorded attempts that cut the followers' load (make follower-attempts) reached -27.3 ohm at best; see the note on the follower input resistance.

@@ -103,7 +103,7 @@ tclsh tests/run_fit.tcl
 
 ## Results
 
-The figures below are from the model fitted to the transistor run with the core extracted from its drawn layout (EF1 36, EF2 30 and CE 32 units a side) and the other five blocks as schematics. They come from the `model` bench of `signoff run signoff/elmtaper.toml`, the run that the README's table gives, in which every row held and which ended SIGNOFF PASS. They are copied from each corner's `command.log` under `build/signoff/elmtaper/spec/model`.
+The figures below are from the model fitted to the transistor run with the core extracted from its drawn layout (EF1 36, EF2 30 and CE 32 units a side) and the other five blocks as schematics. They come from the `model` bench of `signoff run signoff/elmtaper.toml`, the run that the README's table gives, in which every row held but `follower_input_resistance` and which ended SIGNOFF OPEN. They are copied from each corner's `command.log` under `build/signoff/elmtaper/spec/model`.
 
 High range:
 
