@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. R9 to R14 come from the review of the first circuit, L1 and L2 from the extraction of the drawn core, R15 to R19 from the review of the drawn core, and R21 from a bench of the followers' input impedance. Unless a row says otherwise, figures are from ``signoff run signoff/elmtaper.toml`` with the core extracted and the other blocks as schematics.
+The architecture was reviewed before any circuit existed, against the specification alone. The table keeps each fault that the review could show with a failing case, and the row or run that now covers it. R9 to R14 come from the review of the first circuit, L1 and L2 from the extraction of the drawn core, R15 to R19 from the review of the drawn core, R21 from a bench of the followers' input impedance, and R22 from a reading of the datasheet. Unless a row says otherwise, figures are from ``signoff run signoff/elmtaper.toml`` with the core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The architecture was reviewed before any circuit existed, against the specificat
      - Minor
      - None in this structure, which needs each emitter load's time constant under 1/omega_T. Three load cuts missed.
      - ``follower_input_resistance``, listed open
+   * - R22
+     - The datasheet gave no supply ramp or largest input, and no range for the noise figure.
+     - Minor
+     - A 1 us ramp and 100 mV at the pins are operating conditions. The low-range noise figure is listed open.
+     - the datasheet, ``signoff/pending``

@@ -30,7 +30,7 @@ set labels {
     elmtaper:offset_yield       "Offset yield, within 30 mV in both ranges"
     elmtaper:cm_yield           "Common-mode yield, within 60 mV in both ranges"
     elmtaper:vce_max            "Largest npn13G2 VCE, idle and high-range step"
-    elmtaper:vce_max_powerup    "Largest npn13G2 VCE, supply ramp"
+    elmtaper:vce_max_powerup    "Largest npn13G2 VCE, supply ramp of 1 us"
     elmtaper:follower_input_resistance "Least real part of a follower's differential input impedance, 0.1 to 300 GHz"
     elmtaper:power              "Supply power"
     elmtaper:model_gain_high    "Model DC gain, high range"

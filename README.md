@@ -40,7 +40,7 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 | common-mode loop phase margin (`cmfb_phase_margin`) | at least 50 deg | 77.9 deg | fast_cold |
 | common mode after power-up (`startup`) | at most 60 mV | 6.6 mV | slow_hot |
 | largest npn13G2 VCE, step (`vce_max`) | at most 1.5 V | 1.40 V | fast_hot |
-| largest npn13G2 VCE, power-up (`vce_max_powerup`) | at most 1.5 V | 1.41 V | fast_cold |
+| largest npn13G2 VCE, supply ramp of 1 us (`vce_max_powerup`) | at most 1.5 V | 1.41 V | fast_cold |
 | least real part of a follower's differential input impedance, 0.1 to 300 GHz (`follower_input_resistance`) | above 0 ohm | -187.1 ohm, unmet | fast_hot |
 | offset yield, 40 seeds (`offset_yield`) | at least 0.95 | 0.975 (39 of 40) | slow_cold |
 | common-mode yield, 40 seeds (`cm_yield`) | at least 0.95 | 1.0 | slow_cold |
@@ -48,11 +48,11 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 | model bandwidth error (`model_bandwidth`, model) | at most 10 % | 3.0 % | slow_cold |
 | model high-range gain (`model_gain_high`, model) | 14.5 to 17.5 dB | 15.92 to 17.12 dB | all corners |
 | input return loss to 8 GHz (`input_return_loss`, stretch) | at least 10 dB | 11.6 dB | slow_hot |
-| noise figure at 5 GHz (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 9.4 dB | slow_hot |
+| noise figure at 5 GHz, high range (`noise_figure`, stretch, a .noise estimate) | at most 12 dB | 9.4 dB | slow_hot |
 | step tail from 1 to 20 ns (`step_tail`, stretch) | at most 1 % | 0.40 % | fast_cold |
 | 200 mV against 100 mV step gain (`compression_high`, stretch) | at least -1 dB | -2.88 dB, unmet | slow_cold |
 
-`signoff run signoff/elmtaper.toml` ends in SIGNOFF OPEN, because the row `follower_input_resistance` is missed at every corner and stands in `signoff/pending`. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band (EF2 -187.1 ohm at 2.0 GHz, fast_hot), and three recorded attempts that cut that load all missed. The row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). Every other row holds. `signoff run signoff/elmtaper_core.toml`, which checks the drawn core alone, ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 15.9 GHz at slow_hot with the core extracted. Over 200 seeds at slow_cold the offset yield is 99.5 %, with an output sigma of 10.2 mV in the high range (`doc/notes/offset-yield.md`). The stretch row `compression_high` is missed at the cold corners and at typical; a stretch row does not fail the run, and the miss stands in `signoff/pending`, which CI prints, with the other open items: the model's high-range gain 0.03 dB over its window at one crossing (outside CI), and the current density inside the kit's CB cell. Every bench finds its operating point at the five corners, at the ten crossings (`make crossings`) and on a 27-point grid over process, supply and temperature (`make grid`), with the core extracted (`doc/notes/operating-point.md`). The datasheet is `doc/datasheet.md`.
+`signoff run signoff/elmtaper.toml` ends in SIGNOFF OPEN, because the row `follower_input_resistance` is missed at every corner and stands in `signoff/pending`. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band (EF2 -187.1 ohm at 2.0 GHz, fast_hot), and three recorded attempts that cut that load all missed. The row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). Every other row holds. `signoff run signoff/elmtaper_core.toml`, which checks the drawn core alone, ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 15.9 GHz at slow_hot with the core extracted. Over 200 seeds at slow_cold the offset yield is 99.5 %, with an output sigma of 10.2 mV in the high range (`doc/notes/offset-yield.md`). The stretch row `compression_high` is missed at the cold corners and at typical. A 200 mV differential step takes the output buffer over 1.5 V collector-emitter at fast_hot, so inputs above 100 mV lie outside the operating conditions. In the low range the noise figure at 5 GHz is over the 12 dB of the stretch row at typical and at the hot corners (`signoff sim signoff/elmtaper.toml noise --at range_level=0`, core extracted), because the `noise` bench runs the high range alone. A stretch row does not fail the run, and these misses stand in `signoff/pending`, which CI prints, with the other open items: the model's high-range gain 0.03 dB over its window at one crossing (outside CI), and the current density inside the kit's CB cell. Every bench finds its operating point at the five corners, at the ten crossings (`make crossings`) and on a 27-point grid over process, supply and temperature (`make grid`), with the core extracted (`doc/notes/operating-point.md`). The datasheet is `doc/datasheet.md`.
 
 ![Drawn core, rendered by make picture](doc/img/core_layout.png)
 
@@ -94,7 +94,7 @@ make test   # draw the core, run the unit tests, then signoff run on every confi
 | outp, outn | outputs to the ADC samplers, common mode 1.65 V |
 | gain_high | range select at supply level: vcc gives 16 dB, gnd gives 8 dB |
 | vcm | the ADC's 1.65 V common-mode reference, a gate input |
-| iref | 100 uA reference current into the chip. It must be present before vcc rises, because every sink is biased from it, and the power-up bench holds the npn13G2 limit of 1.5 V with iref applied first |
+| iref | 100 uA reference current into the chip. It must be present before vcc rises, because every sink is biased from it, and the power-up bench holds the npn13G2 limit of 1.5 V with iref applied first and vcc ramped from 0 in 1 us |
 
 ## Tools
 

@@ -52,13 +52,17 @@ Every figure of this datasheet was simulated under the conditions below, and you
 | Condition | Value |
 |---|---|
 | Supply vcc | 3.3 to 3.6 V, 3.45 V nominal |
+| Supply ramp | vcc rises from 0 in 1 us or longer (the `powerup` bench) |
 | Temperature | -40 to 125 C |
 | Reference current iref | 100 uA into the pin, applied before vcc rises |
 | Common-mode reference vcm | 1.65 V |
 | Range select gain_high | vcc or gnd, driven through 1 kohm in the testbenches |
 | Source | 50 ohm from each input, DC at vcc, 15 ps edges |
+| Input signal | at most 100 mV differential at the pins |
 | Load on each output | the ADC sampler: 100 fF cap_cmim to gnd and 500 ohm rsil to vcm |
-| Collector-emitter voltage of any npn13G2 | at most 1.5 V, idle, through the step and through the supply ramp |
+| Collector-emitter voltage of any npn13G2 | at most 1.5 V, idle, through the 100 mV step and through a supply ramp of 1 us |
+
+Faster supply ramps take the CB pair over 1.5 V at the cold corners. A 20 ns ramp takes the CB pair and the CE sinks over 1.5 V at every corner but fast_hot, and a 2 ns ramp does so at every corner (`doc/notes/powerup-vce.md`).
 
 The five corners combine the kit's process, resistor, capacitor and HBT corners with the supply and temperature extremes.
 
@@ -93,7 +97,7 @@ The table comes from the last `signoff run signoff/elmtaper.toml` (its spec fold
 | Offset yield, within 30 mV in both ranges | `offset_yield` | at least 0.95 | 0.975 | - | 0.975 | share | slow_cold, mean of 40 samples | extracted | met |
 | Common-mode yield, within 60 mV in both ranges | `cm_yield` | at least 0.95 | 1 | - | 1 | share | slow_cold, mean of 40 samples | extracted | met |
 | Largest npn13G2 VCE, idle and high-range step | `vce_max` | at most 1.5 | 1.087 | 1.198 | 1.395 | V | all five | extracted | met |
-| Largest npn13G2 VCE, supply ramp | `vce_max_powerup` | at most 1.5 | 1.109 | 1.29 | 1.413 | V | all five | extracted | met |
+| Largest npn13G2 VCE, supply ramp of 1 us | `vce_max_powerup` | at most 1.5 | 1.109 | 1.29 | 1.413 | V | all five | extracted | met |
 | Least real part of a follower's differential input impedance, 0.1 to 300 GHz | `follower_input_resistance` | at least 0 | -187.1 | -167.5 | -147.1 | ohm | all five | extracted | **unmet** |
 | Supply power | `power` | at most 220 | 198.9 | 198.9 | 198.9 | mW | typical | extracted | met |
 | Model DC gain, high range | `model_gain_high` | 14.5 to 17.5 | 15.92 | 16.67 | 17.12 | dB | all five | model | met |
@@ -149,4 +153,4 @@ The eye of the model in the high range at typical, from `make eye`.
 
 ## Open items
 
-The rows marked unmet in the electrical characteristics are open. The row `follower_input_resistance` is missed at every corner. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band, down to -187.1 ohm for EF2 at fast_hot, and the row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). The overshoot and phase-margin rows and the AC peaking, where a resonance would show, hold at every corner. The stretch row `compression_high` is also unmet: at the cold corners and at typical, a 200 mV differential step settles at up to 2.9 dB less gain than a 100 mV step, so inputs above 100 mV are compressed there. The offset yield is met: 39 of 40 seeds at slow_cold, and 99.5 % over 200 seeds with an output sigma of 10.2 mV in the high range (`signoff sim signoff/elmtaper.toml mismatch --corner slow_cold --samples 200`, core extracted), so about 1 part in 200 leaves more than 30 mV of output offset at slow_cold.
+The rows marked unmet in the electrical characteristics are open. The row `follower_input_resistance` is missed at every corner. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band, down to -187.1 ohm for EF2 at fast_hot, and the row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). The overshoot and phase-margin rows and the AC peaking, where a resonance would show, hold at every corner. The stretch row `compression_high` is also unmet: at the cold corners and at typical, a 200 mV differential step settles at up to 2.9 dB less gain than a 100 mV step. A 200 mV differential step takes the output buffer over 1.5 V collector-emitter at fast_hot, so inputs above 100 mV lie outside the operating conditions. In the low range the noise figure at 5 GHz is over the 12 dB of the stretch row at typical and at the hot corners. The offset yield is met: 39 of 40 seeds at slow_cold, and 99.5 % over 200 seeds with an output sigma of 10.2 mV in the high range (`signoff sim signoff/elmtaper.toml mismatch --corner slow_cold --samples 200`, core extracted), so about 1 part in 200 leaves more than 30 mV of output offset at slow_cold.

@@ -18,7 +18,7 @@
 | Offset yield, within 30 mV in both ranges | `offset_yield` | at least 0.95 | 0.975 | - | 0.975 | share | slow_cold, mean of 40 samples | extracted | met |
 | Common-mode yield, within 60 mV in both ranges | `cm_yield` | at least 0.95 | 1 | - | 1 | share | slow_cold, mean of 40 samples | extracted | met |
 | Largest npn13G2 VCE, idle and high-range step | `vce_max` | at most 1.5 | 1.087 | 1.198 | 1.395 | V | all five | extracted | met |
-| Largest npn13G2 VCE, supply ramp | `vce_max_powerup` | at most 1.5 | 1.109 | 1.29 | 1.413 | V | all five | extracted | met |
+| Largest npn13G2 VCE, supply ramp of 1 us | `vce_max_powerup` | at most 1.5 | 1.109 | 1.29 | 1.413 | V | all five | extracted | met |
 | Least real part of a follower's differential input impedance, 0.1 to 300 GHz | `follower_input_resistance` | at least 0 | -187.1 | -167.5 | -147.1 | ohm | all five | extracted | **unmet** |
 | Supply power | `power` | at most 220 | 198.9 | 198.9 | 198.9 | mW | typical | extracted | met |
 | Model DC gain, high range | `model_gain_high` | 14.5 to 17.5 | 15.92 | 16.67 | 17.12 | dB | all five | model | met |

@@ -27,6 +27,8 @@ The stretch row `compression_high` compares the settled gain of a 200 mV differe
 
 At fast_hot, where headroom binds, the step keeps 0.09 dB inside the 1 dB limit. The row misses at typical and in the cold, and the cause there is current, not headroom. A 200 mV step asks each side of the CE pair for about 4.2 mA of swing (1.26 V at the outputs across the 150 ohm loads), while the PTAT CE current is 4.5 mA a side at 27 C and about 3.5 mA at -40 C, so one side nearly cuts off. The positive output swing is also held by the bleed current, which the load keeps carrying when that side's CE current falls. Meeting the row would take about 40 % more CE current in the cold, with the power, bleed range and crossing gain that come with it, so it stays printed as missed and is listed in `signoff/pending`.
 
+A 200 mV differential step also takes the output buffer's npn13G2 to 1.60 V collector-emitter at fast_hot, because its collector sits on rail, one diode drop below vcc, and the falling output adds half the swing. That figure comes from the deck of `signoff sim signoff/elmtaper.toml step_high --corner fast_hot` (core extracted), run by hand with the step doubled. Inputs above 100 mV differential therefore lie outside the datasheet's operating conditions.
+
 ## When to look again
 
 Recheck this table whenever the follower density, the buffer density or the divider ratio moves.

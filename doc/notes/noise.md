@@ -6,15 +6,15 @@ elmtaper is driven by a 100 ohm differential source (the fixture's two 50 ohm re
 
 A noise figure is defined with the source at 290 K, so the bench holds the two source resistors at 290 K at every corner while the amplifier sits at the corner's temperature. It sets their `dtemp` to 290 K less the corner's temperature. ngspice reports a resistor's temperature only once the circuit has been set up (before that it reads -273.15 C), so the bench runs an `op` first. Setting the `temp` instance parameter instead does not move the resistor's noise to 290 K in ngspice 45, so `dtemp` must be used.
 
-The figures below come from `signoff run signoff/elmtaper.toml`, with the core extracted and the other blocks as schematics.
+The `noise` bench runs the high range. The high-range figures below come from `signoff run signoff/elmtaper.toml`, and the low-range figures from `signoff sim signoff/elmtaper.toml noise --at range_level=0`, both with the core extracted and the other blocks as schematics. The stretch row `noise_figure` allows 12 dB. The low range misses it at typical and at the hot corners, and that miss is listed in `signoff/pending`.
 
-| Corner | nf_db (dB) |
-|---|---:|
-| typical | 8.83 |
-| slow_cold | 8.07 |
-| slow_hot | 10.33 |
-| fast_hot | 10.00 |
-| fast_cold | 7.59 |
+| Corner | High range (dB) | Low range (dB) |
+|---|---:|---:|
+| typical | 7.92 | 12.16 |
+| slow_cold | 7.00 | 11.23 |
+| slow_hot | 9.37 | 13.40 |
+| fast_hot | 9.26 | 13.31 |
+| fast_cold | 6.82 | 11.14 |
 
 On the first circuit (commit dc48d08), the change from a source at the corner's temperature (300.15 K) to 290 K raised the figure at typical from 9.10 to 9.24 dB. The hot corners rose by more than 1 dB, because their source had been at 398 K.
 
@@ -64,4 +64,4 @@ The total input-referred noise is 3.515 nV/√Hz and the output noise 11.293 nV/
 
 The rppd resistors make noise in ngspice (the r3_cmc model), and they are the second largest kind after the npn13G2 units. The fully-on sg13_hv_nmos gain switch makes 2.8e-18 V²/Hz at the output in the high range, a positive 2.2 % of the total, so the switch does not show the negative thermal noise that a thick-oxide switch gave on another kit. The largest single group is EF2, followed by the CE pair, EF1 and the input termination. With sixteen CE units a side sharing the base resistance, the CE pair's share fell from 23.7 % in the first circuit to 15.2 %. The termination alone sets a floor of about 3 dB, because it adds almost exactly the source's own noise (13.42 % against 12.96 %).
 
-The contribution list is a schematic figure, made at commit 0879b49 with the present sizes and the core's estimated wire loads, before the core was drawn. `make noise-contributions` simulates the schematic netlists, in which the drawn core no longer carries wire loads. The noise figure of the extracted core is the `noise_figure` row of `signoff run`, 8.83 dB at typical.
+The contribution list is a schematic figure, made at commit 0879b49 with the present sizes and the core's estimated wire loads, before the core was drawn. `make noise-contributions` simulates the schematic netlists, in which the drawn core no longer carries wire loads. The noise figure of the extracted core is the `noise_figure` row of `signoff run`, 7.92 dB at typical.
