@@ -4,7 +4,7 @@
 
 The row `follower_input_resistance` asks that the real part of each ladder follower's differential input impedance stay above 0 ohm from 100 MHz to 300 GHz. It is missed at every corner, and it stays listed in `signoff/pending`.
 
-The `follower_zin` bench (`benches/follower_zin.tcl`) measures both followers in place, in the signoff fixture, in the high range. It moves the core's inputs off the termination, and the bases of the 30 EF2 units a side off e1p and e1n, onto nets of their own joined through 0 V sources. The differential voltage at the bases over the differential current through those sources is the input impedance, and `benches/meas/zin.inc` takes the least real part of each follower over the sweep. A shunt capacitance on either side of a probe changes the size of the negative part but never its sign, so only the sign is comparable between circuits. The figures below are from `signoff sim signoff/elmtaper.toml follower_zin`, core extracted, and `signoff run signoff/elmtaper.toml` prints the same.
+The `follower_zin` bench (`benches/follower_zin.tcl`) measures both followers in place, in the signoff fixture, in the high range. It moves the core's inputs off the termination, and the bases of the 30 EF2 units a side off e1p and e1n, onto nets of their own joined through 0 V sources. The differential voltage at the bases over the differential current through those sources is the input impedance, and `benches/meas/zin.inc` takes the least real part of each follower over the sweep. A shunt capacitance on either side of a probe changes the size of the negative part but never its sign, so only the sign is comparable between circuits. The figures below are from `signoff sim signoff/elmtaper.toml follower_zin`, core extracted, and `signoff run signoff/elmtaper.toml` gives the same row figure.
 
 | Corner | EF1 (ohm) | EF1 at (GHz) | EF2 (ohm) | EF2 at (GHz) |
 |---|---:|---:|---:|---:|
@@ -34,10 +34,10 @@ Each attempt cuts the load that the followers see, on the extracted netlist of t
 | 2 | the same wiring removed, which no drawing can beat | -6.2 | -70.0 |
 | 3 | CE pair at 8 units a side and no wiring on e1 and e2 | -5.4 | -27.3 |
 
-Every attempt misses at every corner. The units taken out of the CE pair in attempts 1 and 3 leave their wiring behind, which is a small part of the load that remains. The best figure, -27.3 ohm at fast_hot, comes from a load that the amplifier cannot have, because a CE pair of 8 units a side would take the offset yield with it (the CE pair's share of the offset grows as its units fall, see the note on the offset yield).
+Every attempt misses at every corner. The units taken out of the CE pair in attempts 1 and 3 leave their wiring behind, so those two attempts keep a little more load than a redrawn pair would carry. The best figure, -27.3 ohm at fast_hot, comes from a load that the amplifier cannot have, because a CE pair of 8 units a side would take the offset yield with it (the CE pair's share of the offset grows as its units fall, see the note on the offset yield).
 
 ## Conclusion
 
-The row is out of reach in the structure that the specification names. A positive real part needs each follower's emitter load to hold its time constant under 1/omega_T, which takes a resistive load of a few ohms (hundreds of milliamperes at the 1.8 to 2.6 V of e1 and e2) or a resistor in series with each base or emitter, and the specification excludes damping resistors. A lower density does not reach it, because fT is still 95 GHz at 0.1 mA a unit. No attempt was adopted, since none meets the row and each would cost offset or a redrawn core for no row. The row stays printed as missed, with the present circuit's -187.1 ohm, in `signoff/pending`.
+The row is out of reach in the structure that the specification names. A positive real part needs each follower's emitter load to hold its time constant under 1/omega_T, which takes a resistive load of a few ohms (to ground it would carry hundreds of milliamperes at the 1.8 to 2.6 V of e1 and e2) or a resistor in series with each base or emitter, and the specification excludes damping resistors. A lower density does not reach it, because fT is still 95 GHz at 0.1 mA a unit. No attempt was adopted, since none meets the row and each would cost offset or a redrawn core for no row. The row stays printed as missed, with the present circuit's -187.1 ohm, in `signoff/pending`.
 
-The negative part appears at the follower bases only, where the driving stage's low output impedance swamps it. No bench measures that output impedance, so the sum that decides a resonance in Section II of the paper is not shown directly. The figures where a resonance would show hold at every corner: the step overshoot is at most 0.19 % in the high range and 3.4 % in the low range, the AC peaking (`peaking_db` of the `ac_high` and `ac_low` benches) is at most 0.15 dB, and the phase margin of the common-mode loop is at least 77.9 deg (`signoff run signoff/elmtaper.toml`, core extracted).
+No bench measures the output impedance of the stage that drives each follower, so the sum of that impedance and the follower's input impedance, which decides a resonance in Section II of the paper, is not shown directly. The figures where a resonance would show hold at every corner: the step overshoot is at most 0.19 % in the high range and 3.4 % in the low range, the AC peaking (`peaking_db` of the `ac_high` and `ac_low` benches) is at most 0.15 dB, and the phase margin of the common-mode loop is at least 77.9 deg (`signoff run signoff/elmtaper.toml`, core extracted).
