@@ -121,6 +121,6 @@ make test   # draw the core, run the unit tests, then signoff run on every confi
 | `netlist/` | the hand-written top level `elmtaper` |
 | `benches/` | ngspice testbenches, their shared fixture and measurement includes |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `studies/` | the density, crossing, offset, tail and noise studies |
+| `studies/` | the density, crossing, offset, tail, noise and follower studies |
 | `tests/` | measurement tests, their cases and the planted faults |
 | `doc/` | the design review table and design notes |
