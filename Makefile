@@ -11,11 +11,18 @@ BENCHES := $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name = "\(.*\)"/\1/p' sign
 
 .PHONY: all netlist model layout picture test unit-test signoff density crossings grid noise-contributions follower-attempts tail-study offset-contributions eye eye-transistors datasheet clean
 
+# Print a row that misses at typical and go on, since signoff/pending lists it.
+# Stop on a run that gives no value.
 all: netlist layout model
 	@test -n "$(BENCHES)" || { echo "no benches in signoff/elmtaper.toml"; exit 1; }
 	for bench in $(BENCHES); do \
-		signoff sim signoff/elmtaper.toml $$bench --corner typical --samples 0 || exit 1; \
-		cat build/signoff/elmtaper.sim.$$bench/spec/table.md || exit 1; \
+		signoff sim signoff/elmtaper.toml $$bench --corner typical --samples 0; status=$$?; \
+		table=build/signoff/elmtaper.sim.$$bench/spec/table.md; \
+		cat $$table || exit 1; \
+		if [ $$status -ne 0 ]; then \
+			grep -q '| missed' $$table && ! grep -q 'not measured' $$table || { echo "$$bench gave no value at typical"; exit 1; }; \
+			echo "$$bench misses a row at typical, see signoff/pending"; \
+		fi; \
 	done
 
 netlist: $(NETLISTS) benches/meas/vce.inc

@@ -111,7 +111,7 @@ These rows are unmet:
 - Least real part of a follower's differential input impedance, 0.1 to 300 GHz, -187.1 to -147.1 ohm against at least 0
 - compression_high.gain_change_db, -2.878 to -0.9119 dB against at least -1
 
-Pending, as signoff/pending gives it for `follower_input_resistance`: missed at every corner and out of reach in this structure: -187.1 ohm at fast_hot (EF2, 2.0 GHz) and -14.0 to -23.9 ohm for EF1, core extracted, at least 0; three recorded attempts that cut the followers' load (make follower-attempts) reached -27.3 ohm at best; see the note on the follower input resistance.
+Pending, as signoff/pending gives it for `follower_input_resistance`: missed at every corner and out of reach in this structure: -187.1 ohm at fast_hot (EF2, 2.0 GHz) and -14.0 to -23.9 ohm for EF1, core extracted, at least 0, and -187.6 ohm at fast_hot_low over the crossings; three recorded attempts that cut the followers' load (make follower-attempts) reached -27.3 ohm at best; see the note on the follower input resistance.
 <!-- end of electrical characteristics -->
 
 ## Typical curves

@@ -42,7 +42,7 @@ You run every bench at every crossing corner with:
 make crossings
 ```
 
-The target builds the netlists, the layout and the model, and then runs `studies/crossings/run.tcl studies/crossings/crossings.toml build/crossings`. The benches and rows are in `studies/crossings/study.toml`, which the crossing study and the grid study (the note on the operating-point grid) both include. Besides the shortest bench of each block named above, the study runs every other bench of `signoff/elmtaper.toml` once at each corner (mismatch at its nominal draw, power, input_match, noise, compression_high, step_tail and model), so that each shows that it finds its operating point there, and prints the stretch rows and `model_gain_high`. That makes 130 runs, six at a time with `make crossings JOBS=6` (four by default, one core each). Each run gets its own output folder under `build/crossings/runs/BENCH/CORNER`, because `signoff sim` empties and locks the folder it writes to.
+The target builds the netlists, the layout and the model, and then runs `studies/crossings/run.tcl studies/crossings/crossings.toml build/crossings`. The benches and rows are in `studies/crossings/study.toml`, which the crossing study and the grid study (the note on the operating-point grid) both include. Besides the shortest bench of each block named above, the study runs every other bench of `signoff/elmtaper.toml` once at each corner (mismatch at its nominal draw, power, input_match, noise, compression_high, step_tail and model), so that each shows that it finds its operating point there, and prints the stretch rows and `model_gain_high`. That makes 140 runs, six at a time with `make crossings JOBS=6` (four by default, one core each). Each run gets its own output folder under `build/crossings/runs/BENCH/CORNER`, because `signoff sim` empties and locks the folder it writes to.
 
 The script prints one table of corner by row, marks every figure whose row `signoff sim` reports as missed with `MISS`, and lists each miss with its margin. Its last column says whether every bench found its operating point at that corner. The table is also written to `build/crossings/table.md`. The script exits with 1 when a run fails, when signoff exits with any code other than 0 or 1, or when a row is left unmeasured. A failed figure shows as `failed` in the table. A missed limit is a finding and does not change the exit code. The whole `make crossings` took 389 s with six jobs, with the layout already built.
 
@@ -61,7 +61,7 @@ With one kind of device moved at a time at -40 C and 3.3 V, from the typical pro
 
 ## Present circuit
 
-The table below was printed by `make crossings JOBS=6` on the present circuit (EF1 36, EF2 30 and CE 32 units a side, a 6-unit output buffer, Ra stripes of 12.4 um, loads of 2.2 x 7.35 um), with the core extracted from its drawn layout and the other blocks as schematics (`studies/crossings/study.toml` points the core at `build/layout/core.gds` as `signoff/elmtaper.toml` does). All 130 runs found their operating point, with the start of `benches/nodeset.inc` described in the note on operating points.
+The table below was printed by `make crossings JOBS=6` on the present circuit (EF1 36, EF2 30 and CE 32 units a side, a 6-unit output buffer, Ra stripes of 12.4 um, loads of 2.2 x 7.35 um), with the core extracted from its drawn layout and the other blocks as schematics (`studies/crossings/study.toml` points the core at `build/layout/core.gds` as `signoff/elmtaper.toml` does). All 130 runs found their operating point, with the start of `benches/nodeset.inc` described in the note on operating points. The `follower_zin` bench was added to the study after this table was printed, and its ten runs are in the section below.
 
 | corner               | gain_high (dB) | bandwidth_high (GHz) | gain_low (dB) | bandwidth_low (GHz) | function_corners (dB) | overshoot_high (%) | vce_max (V) | overshoot_low (%) | vce_max_low (V) | cmfb_phase_margin (deg) | startup (mV) | vce_max_powerup (V) | input_return_loss (dB) | noise_figure (dB) | compression_high (dB) | step_tail (%) | model_gain_high (dB) | operating point |
 | -------------------- | -------------- | -------------------- | ------------- | ------------------- | --------------------- | ------------------ | ----------- | ----------------- | --------------- | ----------------------- | ------------ | ------------------- | ---------------------- | ----------------- | --------------------- | ------------- | -------------------- | --------------- |
@@ -123,3 +123,22 @@ Temperature gives the same picture. From -40 to 125 C at 3.3 V, the high-range g
 The upper miss therefore comes from high-ohmic loads and Ra with a fast, cold, well-driven switch (rwcs_tfast_cold_high). The lower miss comes from low-ohmic loads with a slow, hot switch (rbcs_tslow_hot). The sign-off corners never reach either case, because slow_cold pairs the slow switch with high-ohmic loads and fast_hot pairs the fast switch with low-ohmic loads, so the two effects cancel there. The settled step gain (`function_corners`) follows the AC gain about 0.14 dB lower at rbcs_tslow_hot, so it misses by 0.24 dB.
 
 To close the crossings, the high-range degeneration must depend less on the switch. This can be done with a lower on-resistance relative to Rb (a wider switch, at the cost of capacitance on the CE emitters) or by moving more of the high-range degeneration into Ra, which tracks the loads. Either change must be checked again at these ten corners.
+
+## Follower input resistance
+
+`signoff sim studies/crossings/crossings.toml follower_zin` ran the follower bench at the ten crossings, core extracted. Every run found its operating point, and the row `follower_input_resistance` (at least 0 ohm) misses at every crossing, as it does at the five corners (see the note on the follower input resistance).
+
+| Corner | EF1 (ohm) | EF2 (ohm) |
+|---|---:|---:|
+| slow_cold_low | -17.1 | -149.7 |
+| fast_hot_low | -20.2 | -187.6 |
+| rwcs_tfast_cold_low | -14.2 | -148.3 |
+| rwcs_tfast_cold_high | -14.0 | -145.8 |
+| rwcs_tfast_hot_low | -20.2 | -186.2 |
+| rwcs_tfast_hot_high | -20.0 | -185.1 |
+| rbcs_tslow_cold_low | -17.1 | -151.3 |
+| rbcs_tslow_cold_high | -17.0 | -149.2 |
+| rbcs_tslow_hot_low | -23.9 | -176.2 |
+| rbcs_tslow_hot_high | -23.7 | -178.5 |
+
+The worst crossing is fast_hot_low, with EF2 at -187.6 ohm, 187.6 ohm under the floor and 0.5 ohm below the worst of the five corners.

@@ -4,7 +4,7 @@
 
 The row `follower_input_resistance` asks that the real part of each ladder follower's differential input impedance stay above 0 ohm from 100 MHz to 300 GHz. It is missed at every corner, and it stays listed in `signoff/pending`.
 
-The `follower_zin` bench (`benches/follower_zin.tcl`) measures both followers in place, in the signoff fixture, in the high range. It moves the core's inputs off the termination, and the bases of the 30 EF2 units a side off e1p and e1n, onto nets of their own joined through 0 V sources. The differential voltage at the bases over the differential current through those sources is the input impedance, and `benches/meas/zin.inc` takes the least real part of each follower over the sweep. A shunt capacitance on either side of a probe changes the size of the negative part but never its sign, so only the sign is comparable between circuits. The figures below are from `signoff sim signoff/elmtaper.toml follower_zin`, core extracted, and `signoff run signoff/elmtaper.toml` gives the same row figure.
+The `follower_zin` bench (`benches/follower_zin.tcl`) measures both followers in place, in the signoff fixture, in the high range. It moves the core's inputs off the termination, and the bases of the 30 EF2 units a side off e1p and e1n, onto nets of their own joined through 0 V sources. The differential voltage at the bases over the differential current through those sources is the input impedance, and `benches/meas/zin.inc` takes the least real part of each follower over the sweep. A shunt capacitance on either side of a probe changes the size of the negative part but never its sign, so only the sign is comparable between circuits. The figures below are from `signoff sim signoff/elmtaper.toml follower_zin`, core extracted, and `signoff run signoff/elmtaper.toml` gives the same row figure. At the ten crossings the worst figure is -187.6 ohm (EF2, fast_hot_low), 187.6 ohm under the floor, and on the 27-point grid it is the same (see the note on crossings).
 
 | Corner | EF1 (ohm) | EF1 at (GHz) | EF2 (ohm) | EF2 at (GHz) |
 |---|---:|---:|---:|---:|

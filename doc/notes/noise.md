@@ -6,7 +6,7 @@ elmtaper is driven by a 100 ohm differential source (the fixture's two 50 ohm re
 
 A noise figure is defined with the source at 290 K, so the bench holds the two source resistors at 290 K at every corner while the amplifier sits at the corner's temperature. It sets their `dtemp` to 290 K less the corner's temperature. ngspice reports a resistor's temperature only once the circuit has been set up (before that it reads -273.15 C), so the bench runs an `op` first. Setting the `temp` instance parameter instead does not move the resistor's noise to 290 K in ngspice 45, so `dtemp` must be used.
 
-The `noise` bench runs the high range. The high-range figures below come from `signoff run signoff/elmtaper.toml`, and the low-range figures from `signoff sim signoff/elmtaper.toml noise --at range_level=0`, both with the core extracted and the other blocks as schematics. The stretch row `noise_figure` allows 12 dB. The low range misses it at typical and at the hot corners, and that miss is listed in `signoff/pending`.
+The `noise` bench runs the high range. The high-range figures below come from `signoff run signoff/elmtaper.toml`, and the low-range figures from `signoff sim signoff/elmtaper.toml noise --at range_level=0`, both with the core extracted and the other blocks as schematics. The stretch row `noise_figure` allows 12 dB. The low range misses it at typical and at the hot corners, and that miss is listed in `signoff/pending`. At the ten crossings (`signoff sim studies/crossings/crossings.toml noise --at range_level=0`) the low range gives 10.83 to 13.74 dB, worst at rbcs_tslow_hot_high, 1.74 dB over the limit, and misses at all five hot crossings. The high range keeps 2.63 dB at its worst corner (slow_hot) and 2.11 dB at its worst crossing (rbcs_tslow_hot_high, 9.89 dB, in the note on crossings).
 
 | Corner | High range (dB) | Low range (dB) |
 |---|---:|---:|

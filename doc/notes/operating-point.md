@@ -28,7 +28,7 @@ The noise bench at typical now converges and gives 7.92 dB (`signoff sim signoff
 ## Coverage
 
 - Five sign-off corners: every bench, `signoff run signoff/elmtaper.toml`.
-- Crossings: all 130 runs of `make crossings` (13 benches at 10 corners) found their operating point; the table is in the note on crossings. At rbcs_tslow_cold_high (ss, bcs passives, wcs npn13G2, 3.6 V, -40 C) dynamic gmin stepping failed in ten benches and true gmin stepping then converged; every other corner converged in dynamic gmin stepping.
+- Crossings: all 130 runs of `make crossings` (13 benches at 10 corners) found their operating point; the table is in the note on crossings. The `follower_zin` bench, added later, found its operating point at all ten crossings and at all 27 grid points (`signoff sim studies/crossings/crossings.toml follower_zin` and `signoff sim studies/grid/grid.toml follower_zin`, core extracted). At rbcs_tslow_cold_high (ss, bcs passives, wcs npn13G2, 3.6 V, -40 C) dynamic gmin stepping failed in ten benches and true gmin stepping then converged; every other corner converged in dynamic gmin stepping.
 - Grid: `make grid JOBS=6` ran the same 13 benches on 27 points (tt, ss and ff, each with its own passives and npn13G2, at 3.3, 3.45 and 3.6 V and at -40, 27 and 125 C), from `studies/grid/grid.toml`, in 1193 s. All 351 runs found their operating point. At nine points dynamic gmin stepping failed in some benches and true gmin stepping then converged.
 
 The grid table, as `make grid JOBS=6` printed it on the present circuit (core extracted, other blocks as schematics):

@@ -22,5 +22,5 @@ The limit holds for a ramp of 1 us or longer, which the datasheet gives as an op
 | fast_hot | | 1.30 | 1.45 | 2.07, CE sinks |
 | fast_cold | 1.41 | 1.41 | 1.68, CB | 2.34, CB |
 
-At 20 ns the CB pair and the CE sinks both pass 1.5 V at every corner but fast_hot. The 3 us ramp was run at three corners only.
+At 20 ns the CB pair and the CE sinks both pass 1.5 V at every corner but fast_hot. The 3 us ramp was run at three corners only. With the 1 us ramp the largest figure is 1.41 V at fast_cold, 87 mV under the limit, and 1.41 V at rbcs_tslow_cold_high over the crossings, 86 mV under it (see the note on crossings).
 
