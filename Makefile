@@ -9,7 +9,7 @@ PCELLS := build/layout/pcells/done
 JOBS ?= 4
 BENCHES := $(shell sed -n '/^\[\[bench\]\]/,/^name/s/^name = "\(.*\)"/\1/p' signoff/elmtaper.toml)
 
-.PHONY: all netlist model layout picture test unit-test signoff density crossings grid noise-contributions follower-attempts tail-study offset-contributions eye eye-transistors datasheet clean
+.PHONY: all netlist model layout ties picture test unit-test signoff density crossings grid noise-contributions follower-attempts tail-study offset-contributions eye eye-transistors datasheet clean
 
 # Print a row that misses at typical and go on, since signoff/pending lists it.
 # Stop on a run that gives no value.
@@ -55,10 +55,14 @@ build/layout/core.gds: layout/core.tcl build/layout/core_ladder.gds build/layout
 	$(MAGIC) $< > build/layout/core.log 2>&1
 	test -s $@ || { echo "magic wrote no $@, see build/layout/core.log"; exit 1; }
 
+# Largest distance from the core's N+ Activ to a substrate tie (LU.b, every part)
+ties: build/layout/core.gds
+	klayout -zz -r layout/tie_distance.py
+
 picture: build/layout/core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py
 
-test: netlist layout unit-test signoff
+test: netlist layout unit-test ties signoff
 
 unit-test:
 	tclsh tests/run_meas.tcl
@@ -66,6 +70,7 @@ unit-test:
 	tclsh tests/run_fit.tcl
 	tclsh tests/run_probe.tcl
 	tclsh tests/run_eye.tcl
+	tclsh tests/run_ties.tcl
 
 signoff: netlist layout model
 	cat signoff/pending

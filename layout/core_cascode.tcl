@@ -517,6 +517,16 @@ rect metal1 -38.43 [expr {$mp_bar + 0.15}] -38.13 [expr {$mp_bar + 0.78}]
 twin_tie -35.3 [expr {$y_switch + 9.0}]
 twin metal1 -35.16 [expr {$y_switch + 9.09}] -34.66 $y_bus
 
+# Tie the substrate along the switch every 10 um, 2.5 um above its Activ, so
+# that no part of its 66.7 um of N+ Activ lies more than 20 um from a tie (LU.b)
+set y_tie [expr {$y_switch + 7.5}]
+place ptap1 -0.39 $y_tie
+rect metal1 -0.25 [expr {$y_tie + 0.09}] 0.25 $y_bus
+foreach x {-10.39 -20.39 -30.39} {
+    twin_tie $x $y_tie
+    twin metal1 [expr {$x + 0.14}] [expr {$y_tie + 0.09}] [expr {$x + 0.64}] $y_bus
+}
+
 # Ground bus under the sink resistors, joined to the spines at both sides
 foreach layer {metal1 metal2 metal3} {
     rect $layer -65 $y_bus 65 [expr {$y_sink_r - 0.13}]

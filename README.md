@@ -52,7 +52,7 @@ Every figure below comes from `signoff run signoff/elmtaper.toml` (the run that 
 | step tail from 1 to 20 ns (`step_tail`, stretch) | at most 1 % | 0.40 % | fast_cold |
 | 200 mV against 100 mV step gain (`compression_high`, stretch) | at least -1 dB | -2.88 dB, unmet | slow_cold |
 
-`signoff run signoff/elmtaper.toml` ends in SIGNOFF OPEN, because the row `follower_input_resistance` is missed at every corner and stands in `signoff/pending`. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band (EF2 -187.1 ohm at 2.0 GHz, fast_hot), and three recorded attempts that cut that load all missed. The row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). Every other row holds. `signoff run signoff/elmtaper_core.toml`, which checks the drawn core alone, ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 15.9 GHz at slow_hot with the core extracted. Over 200 seeds at slow_cold the offset yield is 99.5 %, with an output sigma of 10.2 mV in the high range (`doc/notes/offset-yield.md`). The stretch row `compression_high` is missed at the cold corners and at typical. A 200 mV differential step takes the output buffer over 1.5 V collector-emitter at fast_hot, so inputs above 100 mV lie outside the operating conditions. In the low range the noise figure at 5 GHz is over the 12 dB of the stretch row at typical and at the hot corners (`signoff sim signoff/elmtaper.toml noise --at range_level=0`, core extracted), because the `noise` bench runs the high range alone. A stretch row does not fail the run, and these misses stand in `signoff/pending`, which CI prints, with the other open items: the model's high-range gain 0.03 dB over its window at one crossing (outside CI), and the current density inside the kit's CB cell. Every bench finds its operating point at the five corners, at the ten crossings (`make crossings`) and on a 27-point grid over process, supply and temperature (`make grid`), with the core extracted (`doc/notes/operating-point.md`). The datasheet is `doc/datasheet.md`.
+`signoff run signoff/elmtaper.toml` ends in SIGNOFF OPEN, because the row `follower_input_resistance` is missed at every corner and stands in `signoff/pending`. Each ladder follower drives a capacitive load from a current sink, so the real part of its input impedance is negative over most of the band (EF2 -187.1 ohm at 2.0 GHz, fast_hot), and three recorded attempts that cut that load all missed. The row is out of reach without damping resistors (`doc/notes/follower-input-resistance.md`). Every other row holds. `signoff run signoff/elmtaper_core.toml`, which checks the drawn core alone, ends in SIGNOFF PASS: zero DRC errors, an LVS match, and a high-range bandwidth of 15.9 GHz at slow_hot with the core extracted. The kit's deck checks the latch-up rule LU.b only per polygon, so `make ties`, part of `make test`, measures every part of the core's N+ Activ against it: the largest distance to a substrate tie is 8.82 um, a margin of 11.18 um on the 20 um limit (`doc/notes/core-layout.md`). Over 200 seeds at slow_cold the offset yield is 99.5 %, with an output sigma of 10.2 mV in the high range (`doc/notes/offset-yield.md`). The stretch row `compression_high` is missed at the cold corners and at typical. A 200 mV differential step takes the output buffer over 1.5 V collector-emitter at fast_hot, so inputs above 100 mV lie outside the operating conditions. In the low range the noise figure at 5 GHz is over the 12 dB of the stretch row at typical and at the hot corners (`signoff sim signoff/elmtaper.toml noise --at range_level=0`, core extracted), because the `noise` bench runs the high range alone. A stretch row does not fail the run, and these misses stand in `signoff/pending`, which CI prints, with the other open items: the model's high-range gain 0.03 dB over its window at one crossing (outside CI), and the current density inside the kit's CB cell. Every bench finds its operating point at the five corners, at the ten crossings (`make crossings`) and on a 27-point grid over process, supply and temperature (`make grid`), with the core extracted (`doc/notes/operating-point.md`). The datasheet is `doc/datasheet.md`.
 
 ![Drawn core, rendered by make picture](doc/img/core_layout.png)
 
@@ -64,14 +64,15 @@ You need the tools listed below on the machine. Two commands do the rest:
 
 ```
 make        # netlist the schematics, draw the core, build the model, run every bench at typical, print the results
-make test   # draw the core, run the unit tests, then signoff run on every configuration in signoff/
+make test   # draw the core, run the unit tests, measure the core's substrate ties, then signoff run on every configuration in signoff/
 ```
 
-`make test` builds the layout and the model itself. The other targets below run outside CI.
+`make test` builds the layout and the model and runs `make ties` itself. The other targets below run outside CI.
 
 | Target | Does |
 |---|---|
 | `make layout` | draws the core (`build/layout/core.gds`) from the Tcl scripts in `layout/` |
+| `make ties` | the largest distance from the core's N+ Activ to a substrate tie, against the 20 um of LU.b |
 | `make picture` | renders the drawn core to `doc/img/core_layout.png` |
 | `make crossings` | runs every bench at the ten crossing corners and prints a table (`doc/notes/crossings.md`) |
 | `make grid` | runs every bench on a 27-point grid over process, supply and temperature (`doc/notes/operating-point.md`) |
@@ -104,7 +105,7 @@ make test   # draw the core, run the unit tests, then signoff run on every confi
 | ngspice 45 | every bench, with one thread a run |
 | xschem 3.4.7 | netlists of the leaf schematics (`scripts/netlist.tcl`) |
 | Magic 8.3 and Netgen 1.5 | the core layout, and the extraction and LVS that signoff runs |
-| KLayout 0.30 | the kit's PCells (`layout/pcells.py`), the DRC that signoff runs, and the layout picture |
+| KLayout 0.30 | the kit's PCells (`layout/pcells.py`), the DRC that signoff runs, the substrate-tie distance (`layout/tie_distance.py`) and the layout picture |
 | OpenVAF | compiles the Verilog-A model (`make model`) |
 | gnuplot (Debian's `gnuplot-nox`) | the datasheet curves and eye diagrams, outside CI |
 | tclsh 8.6, GNU make | scripts and targets |
@@ -117,7 +118,7 @@ make test   # draw the core, run the unit tests, then signoff run on every confi
 | Folder | Contents |
 |---|---|
 | `xschem/` | the six leaf cells as xschem schematics and symbols |
-| `layout/` | the Magic scripts of the drawn core, its PCell script and the picture script |
+| `layout/` | the Magic scripts of the drawn core, its PCell script, the substrate-tie measurement and the picture script |
 | `netlist/` | the hand-written top level `elmtaper` |
 | `benches/` | ngspice testbenches, their shared fixture and measurement includes |
 | `signoff/` | the locked limits, the configuration and the pending list |

@@ -87,7 +87,7 @@ The table comes from the last `signoff run signoff/elmtaper.toml` (its spec fold
 | -3 dB bandwidth, high range | `bandwidth_high` | at least 10 | 15.89 | 20.34 | 25.03 | GHz | all five | extracted | met |
 | -3 dB bandwidth, high range, core configuration | `bandwidth_high` (elmtaper_core) | at least 10 | 15.89 | 20.34 | 25.03 | GHz | all five | extracted | met |
 | -3 dB bandwidth, low range | `bandwidth_low` | at least 18 | 23.94 | 34.32 | 46.83 | GHz | all five | extracted | met |
-| Step overshoot, high range | `overshoot_high` | at most 10 | 0.01866 | 0.06925 | 0.1932 | % | all five | extracted | met |
+| Step overshoot, high range | `overshoot_high` | at most 10 | 0.01866 | 0.06924 | 0.1932 | % | all five | extracted | met |
 | Step overshoot, low range | `overshoot_low` | at most 10 | 2.546 | 3.429 | 3.429 | % | all five | extracted | met |
 | Step change from 1 ns to 20 ns, high range | `step_tail` | at most 1 | -0.3191 | 0.0359 | 0.3983 | % | all five | extracted | met (stretch) |
 | Differential input return loss to 8 GHz | `input_return_loss` | at least 10 | 11.55 | 12.82 | 13.57 | dB | all five | extracted | met (stretch) |

@@ -22,7 +22,7 @@ The p and n halves mirror each other about the vertical axis, the p side on the 
 - An ABBA row maps A onto A when it is mirrored, so the two sides' base and emitter tracks in a shared row lie at two heights. Alternate rows (in the CE, alternate pairs of rows) swap the heights, so both sides run about the same lengths.
 - The EF1 pairs of rows alternate the order of their two emitter bands, so that bands facing each other across two pairs belong to the same side, and the top EF1 band (e1n) faces the bottom EF2 band (e2n). Both EF2 pairs have e2n's band lower, so the outer EF2 bands belong to different sides.
 - The load stripes and the sink resistors sit side by side in the same orientation with a dummy at each row end. The four Ra stripes of a side are stacked as alternate mirror images that share their heads, between two dummies. This departs from drawing them side by side in one orientation, because the shared heads need 5 connection bars instead of 8, which takes wiring off sp and mp. The bleed sinks sit at the two ends of the CB row as mirror images, without dummies.
-- The switch sits on the axis between mp and mn. Rb stands upright beside its left end.
+- The switch sits on the axis between mp and mn. Rb stands upright beside its left end. Seven ptap1 ties stand in a row 2.5 um above the switch's Activ, 10 um apart and mirrored about the axis, each with a Metal1 riser to the ground bus, and two more stand above its ends.
 
 ## Ports
 
@@ -156,3 +156,7 @@ Twice the CE units and straps twice as long add 24 fF to sp. Of its 77 fF, 25 fF
 ## Checks
 
 `signoff run signoff/elmtaper_core.toml` checks the drawn core alone: zero DRC errors in the kit's deck, an LVS match against `build/xschem/core.spice`, and the high-range bandwidth with the core extracted (capacitance only) and the other blocks as schematics. `signoff/elmtaper.toml` simulates the extracted core in every row. The layout fault `ef1_unit_on_wrong_side` types one EF1 unit as the other side and is caught by LVS.
+
+The kit's latch-up rule LU.b allows no part of N+ Activ outside NWell to lie more than 20 um from a p+ tie in the p-well. The kit's deck, which signoff runs, flags only an N+ polygon that lies wholly beyond 20 um, so it passes a long device whose ends are tied while its middle is not. `make ties` (`layout/tie_distance.py`, part of `make test`) measures every part of the drawn core instead: it grows the ties by a distance until they cover all the N+ Activ, prints the largest distance, where it lies and its margin, and fails over 20 um. Like the kit's deck, it counts p+ Activ in the p-well as a tie whether or not it carries a contact. On the present drawing the largest distance is 8.82 um, at (-25.00, 92.26) on the switch's lower edge between two of its ties, a margin of 11.18 um. The switch is the core's longest N+ device, 66.7 um of Activ, and the row of ties above it sets that figure; every other N+ part of the core lies nearer a tie. `tests/run_ties.tcl` checks the measurement on box layouts written from `tests/cases/ties/` with known answers (a strip tied at one end and at both, a diagonal, N+ Activ in NWell, an uncontacted tie, the worst of two parts in both orders) and checks that a missing or garbled file, a wrong cell name, and a layout with no N+ Activ or no contacted tie fail.
+
+The npn13G2 cell's p+ ring carries no contact. The rings of each array merge into one p+ mesh, and the contacted ptap1 ties at the row ends stand apart from it, so the mesh reaches ground only through the substrate. The same measurement counting only contacted ties reads 42.24 um, at (-1.98, 143.92) in the CE rows. LU.b as the kit's deck reads it counts the rings as ties, so `make ties` prints this figure and gates nothing on it.
