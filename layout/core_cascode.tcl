@@ -519,6 +519,7 @@ twin metal1 -35.16 [expr {$y_switch + 9.09}] -34.66 $y_bus
 
 # Tie the substrate along the switch every 10 um, 2.5 um above its Activ, so
 # that no part of its 66.7 um of N+ Activ lies more than 20 um from a tie (LU.b)
+# The risers keep the ptap1 cell's 0.5 um Metal1 width, as they carry no DC.
 set y_tie [expr {$y_switch + 7.5}]
 place ptap1 -0.39 $y_tie
 rect metal1 -0.25 [expr {$y_tie + 0.09}] 0.25 $y_bus

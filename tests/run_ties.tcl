@@ -72,7 +72,7 @@ foreach {name distance x y contacted code verdict} {
         report $name 0 "unparsed output: $output"
         continue
     }
-    set ok [expr {[near $got $distance 0.05] && [near $gx $x 0.1] && [near $gy $y 0.6]
+    set ok [expr {[near $got $distance 0.05] && [near $gx $x 0.1] && [near $gy $y 0.1]
         && [near $got_contacted $contacted 0.05] && [near $margin [expr {20.0 - $distance}] 0.05]
         && $got_verdict eq $verdict && $status == $code}]
     report $name $ok "exit $status, $output"
